@@ -1,0 +1,39 @@
+* The channel on the bench: supplies, logic inputs through kit buffers, the core, the sensor on a
+* supply of its own, and a replica reference that gives Iref. A deck drives the node gate.
+
+* SUPPLIES
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vsens sens 0 {vdd}
+
+* CLOCK AND LOGIC INPUTS
+* 4 MHz with 2 ns edges from the tester, then a kit buffer on dvdd
+vclk clk_src 0 pulse(0 {dvdd} 0.2u 2n 2n 123n 250n)
+xbuf_clk clk clk_src dvdd 0 sg13g2_buf_1
+vrst rst_src 0 pwl(0 0 1u 0 1.002u {dvdd})
+xbuf_rst rst_n rst_src dvdd 0 sg13g2_buf_1
+xbuf_run run dvdd dvdd 0 sg13g2_buf_1
+* trim code 16, the middle of the range
+xbuf_t0 trim0 0 dvdd 0 sg13g2_buf_1
+xbuf_t1 trim1 0 dvdd 0 sg13g2_buf_1
+xbuf_t2 trim2 0 dvdd 0 sg13g2_buf_1
+xbuf_t3 trim3 0 dvdd 0 sg13g2_buf_1
+xbuf_t4 trim4 dvdd dvdd 0 sg13g2_buf_1
+
+* REFERENCE VOLTAGE through 1 kohm
+vvref vref_src 0 0.5
+rvref vref_src vref 1k
+
+* CORE
+xcore avdd 0 dvdd 0 clk rst_n run iin vref trim0 trim1 trim2 trim3 trim4
++ code0 code1 code2 code3 code4 code5 code6 code7 valid ovr felsic_ion_core
+
+* SENSOR, its current measured at the pin
+xsensor sensor_d gate sens isfet
+viin sensor_d iin 0
+
+* REPLICA REFERENCE on a supply of its own, its sink held at sum, for Iref
+vavdd_replica avdd_replica 0 {vdd}
+xreplica avdd_replica 0 dvdd vref trim0 trim1 trim2 trim3 trim4 rep_sink rep_ib rep_gate rep_gate reference
+irep_ib rep_ib 0 1u
+erep rep_sink 0 xcore.sum 0 1

@@ -1,0 +1,50 @@
+felsic-ion convert: reset, priming, two conversions at 10% and two at 90% of full scale
+.include $ROOT/spice/felsic_ion_core.spice
+.include $ROOT/spice/controller_cosim.spice
+.include $ROOT/benches/isfet.spice
+.include $ROOT/benches/channel.spice
+
+* SENSOR GATES FOR 20 nA AND 180 nA
+* Diode-connected replica sensors carrying the test currents; the current into iin is measured at
+* the pin, so these set only the neighbourhood.
+xs10 s10_g s10_g sens isfet
+i10 s10_g 0 20n
+xs90 s90_g s90_g sens isfet
+i90 s90_g 0 180n
+
+* Three run-ups end at 10%: priming and two conversions. The sensor then moves to 90% while it
+* sits on dump, counted by the controller's own up output.
+aup_in [xcore.up] [up_d] up_bridge
+.model up_bridge adc_bridge (in_low={dvdd/2} in_high={dvdd/2})
+aup_inv up_d up_n invert
+.model invert d_inverter (rise_delay=1n fall_delay=1n)
+acount0 one up_n zero zero count0 count0_n toggle
+acount1 one count0_n zero zero count1 count1_n toggle
+acount2 one count1_n zero zero count2 count2_n toggle
+.model toggle d_tff (clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n)
+aone one high
+.model high d_pullup
+azero zero low
+.model low d_pulldown
+aselect [count0 count1] select_lo both
+.model both d_and (rise_delay=1n fall_delay=1n)
+aselect2 [select_lo count2] select either
+.model either d_or (rise_delay=1n fall_delay=1n)
+aselect_out [select] [select_v] select_dac
+.model select_dac dac_bridge (out_low=0 out_high=1 t_rise=100n t_fall=100n)
+bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(s90_g) - v(s10_g))
+rgate gate_src gate 10k
+
+.tran 20n 290u
+.control
+save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
++ v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) i(erep) v(xcore.sum) v(rep_sink) v(xcore.vcm)
++ v(xcore.dump) v(select_v)
+run
+set wr_singlescale
+set wr_vecnames
+set wr_onlyvecnames
+wrdata convert.txt clk xcore.up xcore.dn xcore.vint valid code0 code1 code2 code3 code4 code5 code6
++ code7 ovr i(viin) i(erep) xcore.sum rep_sink xcore.vcm xcore.dump select_v
+.endc
+.end

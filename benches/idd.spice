@@ -1,0 +1,29 @@
+felsic-ion idd: mean analog supply current over one conversion at 50% of full scale
+.include $ROOT/spice/felsic_ion_core.spice
+.include $ROOT/spice/controller_cosim.spice
+.include $ROOT/benches/isfet.spice
+.include $ROOT/benches/channel.spice
+
+* SENSOR at 100 nA, on its own supply so that its current stays out of avdd
+xs50 s50_g s50_g sens isfet
+i50 s50_g 0 100n
+rgate s50_g gate 10k
+
+.tran 20n 150u
+.control
+run
+meas tran first when v(xcore.up)=0.6 rise=2
+meas tran second when v(xcore.up)=0.6 rise=3
+meas tran iavdd avg i(vavdd) from=first to=second
+meas tran idvdd avg i(vdvdd) from=first to=second
+meas tran isensor avg i(viin) from=first to=second
+let iavdd_ua = -iavdd*1e6
+let idvdd_ua = -idvdd*1e6
+let isensor_na = isensor*1e9
+let conversion_us = (second - first)*1e6
+echo "iavdd_ua = $&iavdd_ua"
+echo "idvdd_ua = $&idvdd_ua"
+echo "isensor_na = $&isensor_na"
+echo "conversion_us = $&conversion_us"
+.endc
+.end

@@ -1,0 +1,39 @@
+felsic-ion zero: one priming conversion at 10%, then two conversions with the sensor off
+.include $ROOT/spice/felsic_ion_core.spice
+.include $ROOT/spice/controller_cosim.spice
+.include $ROOT/benches/isfet.spice
+.include $ROOT/benches/channel.spice
+
+* SENSOR: a diode-connected replica carrying 20 nA for priming, then the gate at the sensor's
+* supply (off)
+xs10 s10_g s10_g sens isfet
+i10 s10_g 0 20n
+
+* The sensor turns off while it sits on dump after the first run-up, counted on up.
+aup_in [xcore.up] [up_d] up_bridge
+.model up_bridge adc_bridge (in_low={dvdd/2} in_high={dvdd/2})
+aup_inv up_d up_n invert
+.model invert d_inverter (rise_delay=1n fall_delay=1n)
+acount0 one up_n zero zero count0 count0_n toggle
+.model toggle d_tff (clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n)
+aone one high
+.model high d_pullup
+azero zero low
+.model low d_pulldown
+aselect_out [count0] [select_v] select_dac
+.model select_dac dac_bridge (out_low=0 out_high=1 t_rise=100n t_fall=100n)
+bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(sens) - v(s10_g))
+rgate gate_src gate 10k
+
+.tran 20n 110u
+.control
+save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
++ v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) i(erep) v(xcore.sum) v(rep_sink) v(xcore.vcm)
++ v(xcore.dump)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata zero.txt clk xcore.up xcore.dn xcore.vint valid code0 code1 code2 code3 code4 code5 code6
++ code7 ovr i(viin) i(erep) xcore.sum rep_sink xcore.vcm xcore.dump
+.endc
+.end

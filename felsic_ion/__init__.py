@@ -1,0 +1,1 @@
+"""Measurements of the felsic-ion converter from ngspice transients."""

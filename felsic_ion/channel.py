@@ -1,0 +1,113 @@
+"""The channel benches' tables: each valid conversion with its code, currents and fractional code."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import conversion
+from .waveform import WaveformError, read_table
+
+PERIOD = 250e-9
+RUNUP_CLOCKS = 64
+
+# wrdata's names for the saved vectors, and the short ones used here
+COLUMNS = {
+    "clk": "clk", "xcore.up": "up", "xcore.dn": "dn", "xcore.vint": "vint", "valid": "valid", "ovr": "ovr",
+    **{f"code{bit}": f"code{bit}" for bit in range(8)},
+    "i(viin)": "iin", "i(erep)": "erep", "xcore.sum": "sum", "rep_sink": "rep_sink", "xcore.vcm": "vcm",
+    "xcore.dump": "dump", "select_v": "select",
+}
+
+
+@dataclass
+class Record:
+    code: int
+    ovr: bool
+    iin: float
+    iref: float
+    fractional: float | None
+    high_input: bool
+    sum_volts: float
+    replica_offset: float
+    dump_offset: float
+
+    @property
+    def ideal(self):
+        return RUNUP_CLOCKS * self.iin / self.iref
+
+
+def read_channel(path, optional=("select",)):
+    raw = read_table(path)
+    table = {"time": raw["time"]}
+    for name, short in COLUMNS.items():
+        for key in (name, f"v({name})"):
+            if key in raw:
+                table[short] = raw[key]
+    if missing := [short for short in COLUMNS.values() if short not in table and short not in optional]:
+        raise WaveformError(f"{path}: no column for {', '.join(missing)}")
+    return table
+
+
+def judged_conversions(table, threshold):
+    """Every conversion that ended in a valid pulse, in order."""
+    phases = conversion.fractional_codes(table, threshold, PERIOD)
+    records = []
+    for when, code, ovr in conversion.valid_codes(table, threshold):
+        ended = [one for one in phases if one.rundown_end is not None and one.rundown_end < when]
+        ended += [one for one in phases if one.rundown_end is None and one.runup_end < when]
+        if not ended:
+            raise WaveformError(f"a valid pulse at {when:.4g} s follows no conversion")
+        last = max(ended, key=lambda one: one.runup_end)
+        if last.clocks != min(code, 255) and not ovr:
+            raise WaveformError(f"code {code} at {when:.4g} s, but dn was high for {last.clocks} clocks")
+        start, end = last.runup_start, last.runup_end
+        if last.rundown_start is not None:
+            iref = -conversion.mean_over(table, "erep", last.rundown_start, last.rundown_end)
+        else:
+            iref = -conversion.mean_over(table, "erep", start, end)
+        high = "select" in table and conversion.mean_over(table, "select", start, end) > 0.5
+        records.append(Record(
+            code=code, ovr=ovr,
+            iin=conversion.mean_over(table, "iin", start, end), iref=iref,
+            fractional=last.fractional, high_input=bool(high),
+            sum_volts=conversion.mean_over(table, "sum", start, end),
+            replica_offset=conversion.mean_over(table, "rep_sink", start, end) - conversion.mean_over(table, "sum", start, end),
+            dump_offset=conversion.mean_over(table, "dump", start, end) - conversion.mean_over(table, "sum", start, end),
+        ))
+    if records and np.any([record.iref <= 0 for record in records]):
+        raise WaveformError("the replica's current has the wrong sign")
+    return records
+
+
+def held_levels(table, threshold, phases):
+    """vint at the last sampling edge before each run-up, when the previous conversion is complete."""
+    falling = conversion.clock_edges(table, threshold, False)
+    levels = []
+    for one in phases:
+        before = falling[falling < one.runup_start]
+        if not len(before):
+            raise WaveformError(f"no sampling edge before the run-up at {one.runup_start:.4g} s")
+        levels.append(float(np.interp(before[-1], table["time"], table["vint"])))
+    return levels
+
+
+def lsb_volts(table, threshold, phases):
+    """vint's rise over one clock of run-down, from the longest run-down in the table."""
+    longest = max((one for one in phases if one.clocks >= 4), key=lambda one: one.clocks, default=None)
+    if longest is None:
+        raise WaveformError("no run-down of four clocks or more to take the slope from")
+    falling = conversion.clock_edges(table, threshold, False)
+    inside = falling[(falling > longest.rundown_start) & (falling < longest.rundown_end)]
+    first, last = inside[1], inside[-2]
+    rise = np.interp(last, table["time"], table["vint"]) - np.interp(first, table["time"], table["vint"])
+    return float(rise / ((last - first) / PERIOD))
+
+
+def pedestals(table, threshold):
+    """(code, net charge into sum in LSB) for each conversion that has a following one, from the
+    change of vint's held level: positive charge moves vint down."""
+    phases = conversion.phases(table, threshold, PERIOD)
+    levels = held_levels(table, threshold, phases)
+    step = lsb_volts(table, threshold, phases)
+    return [(one.clocks, one.clocks - (after - before) / step)
+            for one, before, after in zip(phases, levels, levels[1:])]

@@ -1,0 +1,51 @@
+* felsic-ion core: the leaf blocks, the integrating capacitor, the controller and estimated wire loads
+.subckt felsic_ion_core avdd avss dvdd dvss clk rst_n run iin vref trim0 trim1 trim2 trim3 trim4
++ code0 code1 code2 code3 code4 code5 code6 code7 valid ovr
+
+* BIAS
+xbias avdd avss vcm ready_hv ib_ota ib_cmp ib_dump ib_ref bias
+
+* INTEGRATOR
+xota avdd avss vcm sum vint ib_ota integrator_ota
+* 3.2 pF: 46.15 um square at 1.5 fF/um2 plus its edge; top plate on sum
+xcint sum vint cap_cmim w=46.15u l=46.15u m=1
+
+* COMPARATOR
+xcmp avdd avss vint vcm clk_hv cmp_hv ib_cmp comparator
+
+* DUMP BUFFER AND REFERENCE
+xdump avdd avss vcm dump ib_dump dump_buffer
+xref avdd avss dvdd vref trim0 trim1 trim2 trim3 trim4 isink ib_ref ref_gate ref_gate reference
+
+* STEERING
+xsteer avdd avss iin isink sum dump vint up_hv dn_hv rst_hv pre_hvb steering
+
+* LEVEL SHIFTERS
+xlu_clk dvdd avdd avss clk clk_hv clk_hvb level_up
+xlu_up dvdd avdd avss up up_hv up_hvb level_up
+xlu_dn dvdd avdd avss dn dn_hv dn_hvb level_up
+xlu_rst dvdd avdd avss rst rst_hv rst_hvb level_up
+xlu_pre dvdd avdd avss pre pre_hv pre_hvb level_up
+xld_cmp avdd dvdd avss cmp_hv cmp level_down
+xld_ready avdd dvdd avss ready_hv ready level_down
+
+* CONTROLLER
+xctl dvdd dvss clk rst_n run cmp ready up dn rst pre code0 code1 code2 code3 code4 code5 code6 code7
++ valid ovr controller
+
+* WIRE LOADS
+* Estimated from a floorplan of about 150 um x 120 um at 0.1 fF/um of Metal2 to substrate, with
+* sum and vint kept short beside Cint.
+xw_sum sum avss cparasitic c=30f
+xw_vint vint avss cparasitic c=40f
+xw_vcm vcm avss cparasitic c=60f
+xw_dump dump avss cparasitic c=30f
+xw_isink isink avss cparasitic c=20f
+xw_iin iin avss cparasitic c=20f
+xw_clk clk_hv avss cparasitic c=30f
+xw_cmp cmp_hv avss cparasitic c=15f
+xw_up up_hv avss cparasitic c=20f
+xw_dn dn_hv avss cparasitic c=20f
+xw_rst rst_hv avss cparasitic c=15f
+xw_pre pre_hvb avss cparasitic c=10f
+.ends felsic_ion_core

@@ -1,0 +1,49 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix now in the design.
+
+## integrator_ota
+- The first offset sigma was 1.07 mV against about 0.75 mV estimated. The 5u/10u loads gave 0.67 mV
+  and the pair was still 40u/4u. We moved to an 80u/4u pair and loads of two L=10u devices in series
+  (0.59 mV), and raised Rz from 26 to 36 kohm to win back the phase that the lower mirror pole cost.
+- The first Tian margin came out at 454 degrees. The unwrapped phase took a 360 degree jump at the
+  resonance of the 1e9 H DC path with Cint near 2.8 Hz. The loop bench now reads the wrapped phase at
+  the unity-gain point.
+
+## dump_buffer
+- A loop break at the out pin measured no loop gain, because the loop closes inside the cell. Its
+  margin was taken on a split-gate copy by Tian's method and cross-checked on the real netlist as
+  T = H/(1 - H). A loop bench of its own is still open (signoff/pending).
+- The first cut had +0.40 mV of systematic offset, because the pair's drains sat 0.35 V apart with
+  L=4u. Pair L=8u and loads W=3u brought it to +0.15 mV.
+- The first margin was 61.6 degrees at 1 pF, with the zero too high (Rz 52 kohm). Rz is now 130 kohm.
+- |dump - sum| reached 2.92 mV (mean plus 3 sigma) at ff_hot with a 36u/8u pair, too close to 3 mV.
+  The pair is now 60u/8u (2.64 mV).
+
+## bias
+- One Vgs plus a PTAT drop had a +2 mV/K slope, because with a PTAT current the slopes cancel only
+  near 0.85 V. vcm is now one Vgs multiplied by 1.83 with rppd plus a 400 kohm PTAT drop, and the
+  resistor ratios cancel rppd's spread.
+- With 5 pF on vcm, start-up took 17 us at ss_cold, and a 0.43 pF ready delay let ready rise at tt
+  while vcm was still near 1.42 V. vcm now has 4 pF (11.6 us worst) and the ready delay 0.9 pF.
+
+## reference
+- Trim units made as series stacks of up to 16 devices were not binary: a stack of N devices
+  carries 2 to 3% more than 1/N of one in the model, so the 15-to-16 step was 0.57% against 1.02%.
+  The trim is now a 1 uA stage of parallel identical units, followed by a 1/5 pMOS and a 4:1 nMOS
+  output mirror.
+- An off sg13_lv_nmos trim switch leaks 2 to 4 nA at ff and 85 C, 4 to 8 LSB. The switches are
+  sg13_hv_nmos (0.7 pA), which still turn on with 1.08 V on the gate at ss_cold.
+- The V-to-I loop had 21 degrees of margin with its crossover at 3.7 MHz. A 600 fF cap_cmim at the
+  OTA output now gives 67 to 70 degrees.
+
+## Channel and benches
+- ngspice's KLU solver gave a wrong operating point on the loop bench: vint at 0.83 V with a 1e9 H
+  inductor between vint and sum, which must hold them equal at DC. The default solver gives 1.4999 V.
+  No configuration uses KLU.
+- d_cosim lists a vector's bits most significant first. With the first wrapper, the controller saw
+  the clock on its ready input and never moved. The wrapper now maps the list order explicitly.
+- With XSPICE devices present ngspice lowers trtol to 1, which doubled the time steps of a channel
+  run. The configuration sets xtrtol=7, the analog default.
+- The first sensor-gate servo in the benches latched to an absurd operating point (gate at -298 kV).
+  The test currents now come from diode-connected replica sensors fed by a current sink.
