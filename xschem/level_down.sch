@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=avdd}
-C {iopin.sym} -400 -280 0 0 {name=p2 lab=dvdd}
-C {iopin.sym} -400 -260 0 0 {name=p3 lab=avss}
-C {ipin.sym} -400 -240 0 0 {name=p4 lab=in}
-C {opin.sym} -400 -220 0 0 {name=p5 lab=out}
-T {3.3 V input stage on dvdd} -40 -200 0 0 0.3 0.3 {}
+C {iopin.sym} -800 -300 0 0 {name=p1 lab=avdd}
+C {iopin.sym} -800 -280 0 0 {name=p2 lab=dvdd}
+C {iopin.sym} -800 -260 0 0 {name=p3 lab=avss}
+C {ipin.sym} -800 -240 0 0 {name=p4 lab=in}
+C {opin.sym} -800 -220 0 0 {name=p5 lab=out}
+T {3.3 V input stage on dvdd} -80 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=dvdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=in}
@@ -22,17 +22,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=avss}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=avss}
 T {thick oxide: gate sees 3.3 V} 70 -10 0 0 0.2 0.2 {}
-T {output inverter} 460 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M3 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -130 0 1 {name=l9 lab=dvdd}
-C {lab_pin.sym} 480 -100 0 0 {name=l10 lab=middle}
-C {lab_pin.sym} 520 -70 0 1 {name=l11 lab=out}
-C {lab_pin.sym} 520 -100 0 1 {name=l12 lab=dvdd}
-T {stdcell inverter drive; bulk on source} 570 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M4 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l13 lab=out}
-C {lab_pin.sym} 480 0 0 0 {name=l14 lab=middle}
-C {lab_pin.sym} 520 30 0 1 {name=l15 lab=avss}
-C {lab_pin.sym} 520 0 0 1 {name=l16 lab=avss}
-T {in and avdd low give out low} 570 -10 0 0 0.2 0.2 {}
-T {junction areas from w and ng (as, ad, ps, pd left unset)} -40 120 0 0 0.2 0.2 {}
+T {output inverter} 920 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M3 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=l9 lab=dvdd}
+C {lab_pin.sym} 980 -100 0 0 {name=l10 lab=middle}
+C {lab_pin.sym} 1020 -70 0 1 {name=l11 lab=out}
+C {lab_pin.sym} 1020 -100 0 1 {name=l12 lab=dvdd}
+T {stdcell inverter drive; bulk on source} 1070 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M4 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l13 lab=out}
+C {lab_pin.sym} 980 0 0 0 {name=l14 lab=middle}
+C {lab_pin.sym} 1020 30 0 1 {name=l15 lab=avss}
+C {lab_pin.sym} 1020 0 0 1 {name=l16 lab=avss}
+T {in and avdd low give out low} 1070 -10 0 0 0.2 0.2 {}
+T {junction areas from w and ng (as, ad, ps, pd left unset)} -80 150 0 0 0.2 0.2 {}
+T {nMOS bulks on avss} -80 190 0 0 0.2 0.2 {}

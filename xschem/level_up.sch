@@ -4,148 +4,149 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=dvdd}
-C {iopin.sym} -600 -380 0 0 {name=p2 lab=avdd}
-C {iopin.sym} -600 -360 0 0 {name=p3 lab=avss}
-C {ipin.sym} -600 -340 0 0 {name=p4 lab=in}
-C {opin.sym} -600 -320 0 0 {name=p5 lab=out}
-C {opin.sym} -600 -300 0 0 {name=p6 lab=outb}
-T {input inverter on dvdd} -640 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -100 0 0 {name=M1 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -580 -130 0 1 {name=l1 lab=dvdd}
-C {lab_pin.sym} -620 -100 0 0 {name=l2 lab=in}
-C {lab_pin.sym} -580 -70 0 1 {name=l3 lab=inverted}
-C {lab_pin.sym} -580 -100 0 1 {name=l4 lab=dvdd}
-T {bulk on source} -530 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 0 0 0 {name=M2 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -580 -30 0 1 {name=l5 lab=inverted}
-C {lab_pin.sym} -620 0 0 0 {name=l6 lab=in}
-C {lab_pin.sym} -580 30 0 1 {name=l7 lab=avss}
-C {lab_pin.sym} -580 0 0 1 {name=l8 lab=avss}
-T {cross-coupled latch} -40 -300 0 0 0.3 0.3 {}
+C {iopin.sym} -1500 -400 0 0 {name=p1 lab=dvdd}
+C {iopin.sym} -1500 -380 0 0 {name=p2 lab=avdd}
+C {iopin.sym} -1500 -360 0 0 {name=p3 lab=avss}
+C {ipin.sym} -1500 -340 0 0 {name=p4 lab=in}
+C {opin.sym} -1500 -320 0 0 {name=p5 lab=out}
+C {opin.sym} -1500 -300 0 0 {name=p6 lab=outb}
+T {input inverter on dvdd} -1600 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -100 0 0 {name=M1 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1480 -130 0 1 {name=l1 lab=dvdd}
+C {lab_pin.sym} -1520 -100 0 0 {name=l2 lab=in}
+C {lab_pin.sym} -1480 -70 0 1 {name=l3 lab=inverted}
+C {lab_pin.sym} -1480 -100 0 1 {name=l4 lab=dvdd}
+T {bulk on source} -1430 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1500 0 0 0 {name=M2 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1480 -30 0 1 {name=l5 lab=inverted}
+C {lab_pin.sym} -1520 0 0 0 {name=l6 lab=in}
+C {lab_pin.sym} -1480 30 0 1 {name=l7 lab=avss}
+C {lab_pin.sym} -1480 0 0 1 {name=l8 lab=avss}
+T {cross-coupled latch} -100 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=M3 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l9 lab=avdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 lab=right}
 C {lab_pin.sym} 20 -170 0 1 {name=l11 lab=left}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 lab=avdd}
 T {L=2u: weak, so 1.08 V inputs and the default win} 70 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M4 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 1 {name=l13 lab=avdd}
-C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=left}
-C {lab_pin.sym} 420 -170 0 1 {name=l15 lab=right}
-C {lab_pin.sym} 420 -200 0 1 {name=l16 lab=avdd}
-T {bulk on avdd} 470 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=M4 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 1 {name=l13 lab=avdd}
+C {lab_pin.sym} 980 -200 0 0 {name=l14 lab=left}
+C {lab_pin.sym} 1020 -170 0 1 {name=l15 lab=right}
+C {lab_pin.sym} 1020 -200 0 1 {name=l16 lab=avdd}
+T {bulk on avdd} 1070 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l17 lab=left}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l19 lab=avss}
 C {lab_pin.sym} 20 0 0 1 {name=l20 lab=avss}
 T {W=2u: 1.08 V gate drive at ss, -40 C} 70 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l21 lab=right}
-C {lab_pin.sym} 380 0 0 0 {name=l22 lab=inverted}
-C {lab_pin.sym} 420 30 0 1 {name=l23 lab=avss}
-C {lab_pin.sym} 420 0 0 1 {name=l24 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l21 lab=right}
+C {lab_pin.sym} 980 0 0 0 {name=l22 lab=inverted}
+C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=avss}
+C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=M7 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l25 lab=left}
 C {lab_pin.sym} -20 150 0 0 {name=l26 lab=right}
 C {lab_pin.sym} 20 180 0 1 {name=l27 lab=avss}
 C {lab_pin.sym} 20 150 0 1 {name=l28 lab=avss}
 T {weak keepers, hold the low side} 70 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 150 0 0 {name=M8 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 120 0 1 {name=l29 lab=right}
-C {lab_pin.sym} 380 150 0 0 {name=l30 lab=left}
-C {lab_pin.sym} 420 180 0 1 {name=l31 lab=avss}
-C {lab_pin.sym} 420 150 0 1 {name=l32 lab=avss}
-T {default low without dvdd} 800 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 1 {name=l33 lab=right}
-C {lab_pin.sym} 780 -200 0 0 {name=l34 lab=right}
-C {lab_pin.sym} 820 -170 0 1 {name=l35 lab=blocking}
-C {lab_pin.sym} 820 -200 0 1 {name=l36 lab=avss}
-T {diode: no path from dvdd into a low right} 870 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -50 0 0 {name=M10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -80 0 1 {name=l37 lab=blocking}
-C {lab_pin.sym} 780 -50 0 0 {name=l38 lab=tap}
-C {lab_pin.sym} 820 -20 0 1 {name=l39 lab=dvdd}
-C {lab_pin.sym} 820 -50 0 1 {name=l40 lab=avss}
-T {gate at avdd/3: on only while dvdd is near 0} 870 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=M11 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -430 0 1 {name=l41 lab=avdd}
-C {lab_pin.sym} 1280 -400 0 0 {name=l42 lab=stack1}
-C {lab_pin.sym} 1320 -370 0 1 {name=l43 lab=stack1}
-C {lab_pin.sym} 1320 -400 0 1 {name=l44 lab=avdd}
-T {nine equal diodes: leakage-level current, tap at avdd/3} 1370 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -300 0 0 {name=M12 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -330 0 1 {name=l45 lab=stack1}
-C {lab_pin.sym} 1280 -300 0 0 {name=l46 lab=stack2}
-C {lab_pin.sym} 1320 -270 0 1 {name=l47 lab=stack2}
-C {lab_pin.sym} 1320 -300 0 1 {name=l48 lab=stack1}
-T {bulk on source} 1370 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -200 0 0 {name=M13 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -230 0 1 {name=l49 lab=stack2}
-C {lab_pin.sym} 1280 -200 0 0 {name=l50 lab=stack3}
-C {lab_pin.sym} 1320 -170 0 1 {name=l51 lab=stack3}
-C {lab_pin.sym} 1320 -200 0 1 {name=l52 lab=stack2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M14 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 1 {name=l53 lab=stack3}
-C {lab_pin.sym} 1280 -100 0 0 {name=l54 lab=stack4}
-C {lab_pin.sym} 1320 -70 0 1 {name=l55 lab=stack4}
-C {lab_pin.sym} 1320 -100 0 1 {name=l56 lab=stack3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=M15 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l57 lab=stack4}
-C {lab_pin.sym} 1280 0 0 0 {name=l58 lab=stack5}
-C {lab_pin.sym} 1320 30 0 1 {name=l59 lab=stack5}
-C {lab_pin.sym} 1320 0 0 1 {name=l60 lab=stack4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 100 0 0 {name=M16 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 1 {name=l61 lab=stack5}
-C {lab_pin.sym} 1280 100 0 0 {name=l62 lab=tap}
-C {lab_pin.sym} 1320 130 0 1 {name=l63 lab=tap}
-C {lab_pin.sym} 1320 100 0 1 {name=l64 lab=stack5}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=M17 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 1 {name=l65 lab=tap}
-C {lab_pin.sym} 1280 200 0 0 {name=l66 lab=stack6}
-C {lab_pin.sym} 1320 230 0 1 {name=l67 lab=stack6}
-C {lab_pin.sym} 1320 200 0 1 {name=l68 lab=tap}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 300 0 0 {name=M18 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 270 0 1 {name=l69 lab=stack6}
-C {lab_pin.sym} 1280 300 0 0 {name=l70 lab=stack7}
-C {lab_pin.sym} 1320 330 0 1 {name=l71 lab=stack7}
-C {lab_pin.sym} 1320 300 0 1 {name=l72 lab=stack6}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 400 0 0 {name=M19 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 1 {name=l73 lab=stack7}
-C {lab_pin.sym} 1280 400 0 0 {name=l74 lab=avss}
-C {lab_pin.sym} 1320 430 0 1 {name=l75 lab=avss}
-C {lab_pin.sym} 1320 400 0 1 {name=l76 lab=stack7}
-C {sg13g2_pr/cap_cmim.sym} 1600 -300 0 0 {name=C1 model=cap_cmim w=5.8u l=5.8u spiceprefix=X m=1}
-C {lab_pin.sym} 1600 -330 0 1 {name=l77 lab=avdd}
-C {lab_pin.sym} 1600 -270 0 1 {name=l78 lab=tap}
-T {50 fF: tap at avdd/3 during ramps} 1640 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C2 model=cap_cmim w=8.2u l=8.2u spiceprefix=X m=1}
-C {lab_pin.sym} 1600 -130 0 1 {name=l79 lab=tap}
-C {lab_pin.sym} 1600 -70 0 1 {name=l80 lab=avss}
-T {100 fF} 1640 -110 0 0 0.2 0.2 {}
-T {output inverters} -40 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 150 0 0 {name=M8 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 1 {name=l29 lab=right}
+C {lab_pin.sym} 980 150 0 0 {name=l30 lab=left}
+C {lab_pin.sym} 1020 180 0 1 {name=l31 lab=avss}
+C {lab_pin.sym} 1020 150 0 1 {name=l32 lab=avss}
+T {default low without dvdd} 2000 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -230 0 1 {name=l33 lab=right}
+C {lab_pin.sym} 1980 -200 0 0 {name=l34 lab=right}
+C {lab_pin.sym} 2020 -170 0 1 {name=l35 lab=blocking}
+C {lab_pin.sym} 2020 -200 0 1 {name=l36 lab=avss}
+T {diode: no path from dvdd into a low right} 2070 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=M10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -80 0 1 {name=l37 lab=blocking}
+C {lab_pin.sym} 1980 -50 0 0 {name=l38 lab=tap}
+C {lab_pin.sym} 2020 -20 0 1 {name=l39 lab=dvdd}
+C {lab_pin.sym} 2020 -50 0 1 {name=l40 lab=avss}
+T {gate at avdd/3: on only while dvdd is near 0} 2070 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -400 0 0 {name=M11 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3270 -430 0 1 {name=l41 lab=avdd}
+C {lab_pin.sym} 3230 -400 0 0 {name=l42 lab=stack1}
+C {lab_pin.sym} 3270 -370 0 1 {name=l43 lab=stack1}
+C {lab_pin.sym} 3270 -400 0 1 {name=l44 lab=avdd}
+T {nine equal diodes: leakage-level current, tap at avdd/3} 3320 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -300 0 0 {name=M12 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3270 -330 0 1 {name=l45 lab=stack1}
+C {lab_pin.sym} 3230 -300 0 0 {name=l46 lab=stack2}
+C {lab_pin.sym} 3270 -270 0 1 {name=l47 lab=stack2}
+C {lab_pin.sym} 3270 -300 0 1 {name=l48 lab=stack1}
+T {bulk on source} 3320 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -200 0 0 {name=M13 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3270 -230 0 1 {name=l49 lab=stack2}
+C {lab_pin.sym} 3230 -200 0 0 {name=l50 lab=stack3}
+C {lab_pin.sym} 3270 -170 0 1 {name=l51 lab=stack3}
+C {lab_pin.sym} 3270 -200 0 1 {name=l52 lab=stack2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -100 0 0 {name=M14 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3270 -130 0 1 {name=l53 lab=stack3}
+C {lab_pin.sym} 3230 -100 0 0 {name=l54 lab=stack4}
+C {lab_pin.sym} 3270 -70 0 1 {name=l55 lab=stack4}
+C {lab_pin.sym} 3270 -100 0 1 {name=l56 lab=stack3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 0 0 0 {name=M15 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3270 -30 0 1 {name=l57 lab=stack4}
+C {lab_pin.sym} 3230 0 0 0 {name=l58 lab=stack5}
+C {lab_pin.sym} 3270 30 0 1 {name=l59 lab=stack5}
+C {lab_pin.sym} 3270 0 0 1 {name=l60 lab=stack4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 100 0 0 {name=M16 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3270 70 0 1 {name=l61 lab=stack5}
+C {lab_pin.sym} 3230 100 0 0 {name=l62 lab=tap}
+C {lab_pin.sym} 3270 130 0 1 {name=l63 lab=tap}
+C {lab_pin.sym} 3270 100 0 1 {name=l64 lab=stack5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 200 0 0 {name=M17 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3270 170 0 1 {name=l65 lab=tap}
+C {lab_pin.sym} 3230 200 0 0 {name=l66 lab=stack6}
+C {lab_pin.sym} 3270 230 0 1 {name=l67 lab=stack6}
+C {lab_pin.sym} 3270 200 0 1 {name=l68 lab=tap}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 300 0 0 {name=M18 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3270 270 0 1 {name=l69 lab=stack6}
+C {lab_pin.sym} 3230 300 0 0 {name=l70 lab=stack7}
+C {lab_pin.sym} 3270 330 0 1 {name=l71 lab=stack7}
+C {lab_pin.sym} 3270 300 0 1 {name=l72 lab=stack6}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 400 0 0 {name=M19 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3270 370 0 1 {name=l73 lab=stack7}
+C {lab_pin.sym} 3230 400 0 0 {name=l74 lab=avss}
+C {lab_pin.sym} 3270 430 0 1 {name=l75 lab=avss}
+C {lab_pin.sym} 3270 400 0 1 {name=l76 lab=stack7}
+C {sg13g2_pr/cap_cmim.sym} 4000 -300 0 0 {name=C1 model=cap_cmim w=5.8u l=5.8u spiceprefix=X m=1}
+C {lab_pin.sym} 4000 -330 0 1 {name=l77 lab=avdd}
+C {lab_pin.sym} 4000 -270 0 1 {name=l78 lab=tap}
+T {50 fF: tap at avdd/3 during ramps} 4040 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 -100 0 0 {name=C2 model=cap_cmim w=8.2u l=8.2u spiceprefix=X m=1}
+C {lab_pin.sym} 4000 -130 0 1 {name=l79 lab=tap}
+C {lab_pin.sym} 4000 -70 0 1 {name=l80 lab=avss}
+T {100 fF} 4040 -110 0 0 0.2 0.2 {}
+T {output inverters} -100 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M20 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l81 lab=avdd}
 C {lab_pin.sym} -20 400 0 0 {name=l82 lab=left}
 C {lab_pin.sym} 20 430 0 1 {name=l83 lab=out}
 C {lab_pin.sym} 20 400 0 1 {name=l84 lab=avdd}
-T {60 fF clock load in 2 ns} 70 390 0 0 0.2 0.2 {}
+T {weak pull-up: out and outb cross within 2 ns} 70 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M21 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l85 lab=out}
 C {lab_pin.sym} -20 500 0 0 {name=l86 lab=left}
 C {lab_pin.sym} 20 530 0 1 {name=l87 lab=avss}
 C {lab_pin.sym} 20 500 0 1 {name=l88 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=M22 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l89 lab=avdd}
-C {lab_pin.sym} 380 400 0 0 {name=l90 lab=right}
-C {lab_pin.sym} 420 430 0 1 {name=l91 lab=outb}
-C {lab_pin.sym} 420 400 0 1 {name=l92 lab=avdd}
-T {same as out for small skew} 470 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=M23 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 470 0 1 {name=l93 lab=outb}
-C {lab_pin.sym} 380 500 0 0 {name=l94 lab=right}
-C {lab_pin.sym} 420 530 0 1 {name=l95 lab=avss}
-C {lab_pin.sym} 420 500 0 1 {name=l96 lab=avss}
-T {junction areas from w and ng (as, ad, ps, pd left unset)} -40 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=M22 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=l89 lab=avdd}
+C {lab_pin.sym} 980 400 0 0 {name=l90 lab=right}
+C {lab_pin.sym} 1020 430 0 1 {name=l91 lab=outb}
+C {lab_pin.sym} 1020 400 0 1 {name=l92 lab=avdd}
+T {same as out} 1070 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 500 0 0 {name=M23 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 1 {name=l93 lab=outb}
+C {lab_pin.sym} 980 500 0 0 {name=l94 lab=right}
+C {lab_pin.sym} 1020 530 0 1 {name=l95 lab=avss}
+C {lab_pin.sym} 1020 500 0 1 {name=l96 lab=avss}
+T {junction areas from w and ng (as, ad, ps, pd left unset)} -100 650 0 0 0.2 0.2 {}
+T {nMOS bulks on avss} -100 690 0 0 0.2 0.2 {}

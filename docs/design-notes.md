@@ -47,3 +47,10 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   run. The configuration sets xtrtol=7, the analog default.
 - The first sensor-gate servo in the benches latched to an absurd operating point (gate at -298 kV).
   The test currents now come from diode-connected replica sensors fed by a current sink.
+- Every channel run (convert, zero, idd) stops with 'timestep too small, cause unrecorded' at a
+  clock edge, between 4 and 120 us, at tt, ss and ff. A deck of the comparator alone, clocked through
+  a level_up from a kit buffer, shows the same within 3 to 80 us; with an ideal 2 ns clock it runs
+  100 us, and with ideal 0.2 ns edges it fails again near balance. Removing the latch's tail (M6) or
+  its cross-coupled pMOS (M9, M10) makes it run; no solver option (reltol 1e-4, trap, Euler, itl4,
+  gmin, pivtol, KLU, xtrtol) and no added node capacitance, gate resistance or slower internal clock
+  did. The cause is not found yet, and the channel rows stay open in signoff/pending.
