@@ -2,15 +2,17 @@
 * supply of its own, and a replica reference that gives Iref. A deck drives the node gate.
 
 * SUPPLIES
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vsens sens 0 {vdd}
+* Every run powers up from zero over 2 us, so that the latches and the bias start from a defined
+* state rather than from an operating point that ngspice finds only by its transient fallback.
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 pwl(0 0 2u {dvdd})
+vsens sens 0 pwl(0 0 2u {vdd})
 
 * CLOCK AND LOGIC INPUTS
 * 4 MHz with 2 ns edges from the tester, then a kit buffer on dvdd
 vclk clk_src 0 pulse(0 {dvdd} 0.2u 2n 2n 123n 250n)
 xbuf_clk clk clk_src dvdd 0 sg13g2_buf_1
-vrst rst_src 0 pwl(0 0 1u 0 1.002u {dvdd})
+vrst rst_src 0 pwl(0 0 3u 0 3.002u {dvdd})
 xbuf_rst rst_n rst_src dvdd 0 sg13g2_buf_1
 xbuf_run run dvdd dvdd 0 sg13g2_buf_1
 * trim code 16, the middle of the range
@@ -21,7 +23,7 @@ xbuf_t3 trim3 0 dvdd 0 sg13g2_buf_1
 xbuf_t4 trim4 dvdd dvdd 0 sg13g2_buf_1
 
 * REFERENCE VOLTAGE through 1 kohm
-vvref vref_src 0 0.5
+vvref vref_src 0 pwl(0 0 2u 0.5)
 rvref vref_src vref 1k
 
 * CORE
@@ -33,7 +35,7 @@ xsensor sensor_d gate sens isfet
 viin sensor_d iin 0
 
 * REPLICA REFERENCE on a supply of its own, its sink held at sum, for Iref
-vavdd_replica avdd_replica 0 {vdd}
+vavdd_replica avdd_replica 0 pwl(0 0 2u {vdd})
 xreplica avdd_replica 0 dvdd vref trim0 trim1 trim2 trim3 trim4 rep_sink rep_ib rep_gate rep_gate reference
 irep_ib rep_ib 0 1u
 erep rep_sink 0 xcore.sum 0 1

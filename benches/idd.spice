@@ -9,7 +9,7 @@ xs50 s50_g s50_g sens isfet
 i50 s50_g 0 100n
 rgate s50_g gate 10k
 
-.tran 20n 150u
+.tran 20n 165u uic
 .control
 run
 meas tran first when v(xcore.up)=0.6 rise=2

@@ -23,14 +23,14 @@ xsteer avdd 0 iin isink sum vcm vint up dn rst preb steering
 xsensor iin sensor_gate avdd isfet
 vsensor_gate sensor_gate 0 {vdd}
 isink isink 0 0
-xcmp avdd 0 vint vcm 0 cmp_out ib_cmp comparator
+xcmp avdd 0 vint vcm avdd cmp_out ib_cmp comparator
 xw_sum sum 0 cparasitic c=30f
 xw_vint vint 0 cparasitic c=40f
 xw_iin iin 0 cparasitic c=20f
 xw_isink isink 0 cparasitic c=20f
 vup up 0 0
 vdn dn 0 0
-vpreb preb 0 {vdd}
+vpreb preb 0 0
 
 * STATE CURRENT AT SUM
 * 180 nA in run-up (90% of full scale), 57.5 nA out of sum in run-down, none when idle or in reset
@@ -45,6 +45,12 @@ ldc_double sum path_extra 1e9
 rdouble_open path_extra path_mid 1e15
 vshift path_mid vint dc 0
 vrst rst 0 dc 0
+
+* The loop holds vint at vcm; the nodeset starts Newton there.
+.nodeset v(vint)=1.5 v(sum)=1.5 v(ota_out)=1.5 v(path_mid)=1.5
+* Nodes that only hold charge in operation (latch and gate stacks) get 1e12 ohm so that the
+* operating point has one solution; 1.5 pA at sum against the 57.5 nA of run-down.
+.option rshunt=1e12
 .control
 * states: run-up, run-down, idle, reset
 let isum_state = vector(4)

@@ -66,67 +66,67 @@ C {lab_pin.sym} -270 300 0 0 {name=l34 lab=preamp_p}
 C {lab_pin.sym} -230 330 0 1 {name=l35 lab=avss}
 C {lab_pin.sym} -230 300 0 1 {name=l36 lab=avss}
 T {latch, reset while clk is high} 1100 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1250 -200 0 0 {name=M6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1250 -200 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -230 0 1 {name=l37 lab=avdd}
 C {lab_pin.sym} 1230 -200 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 1270 -170 0 1 {name=l39 lab=latch_tail}
 C {lab_pin.sym} 1270 -200 0 1 {name=l40 lab=avdd}
 T {evaluates while clk is low} 1320 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1250 -50 0 0 {name=M7 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1250 -50 0 0 {name=M7 l=1u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -80 0 1 {name=l41 lab=latch_tail}
 C {lab_pin.sym} 1230 -50 0 0 {name=l42 lab=preamp_p}
 C {lab_pin.sym} 1270 -20 0 1 {name=l43 lab=stack_p}
 C {lab_pin.sym} 1270 -50 0 1 {name=l44 lab=avdd}
 T {small: less kickback into the preamplifier} 1320 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -50 0 0 {name=M8 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -50 0 0 {name=M8 l=1u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -80 0 1 {name=l45 lab=latch_tail}
 C {lab_pin.sym} 1980 -50 0 0 {name=l46 lab=preamp_n}
 C {lab_pin.sym} 2020 -20 0 1 {name=l47 lab=stack_n}
 C {lab_pin.sym} 2020 -50 0 1 {name=l48 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1250 100 0 0 {name=M9 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1250 100 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 70 0 1 {name=l49 lab=stack_p}
 C {lab_pin.sym} 1230 100 0 0 {name=l50 lab=decide_n}
 C {lab_pin.sym} 1270 130 0 1 {name=l51 lab=decide_p}
 C {lab_pin.sym} 1270 100 0 1 {name=l52 lab=avdd}
 T {cross-coupled pair; bulk on avdd} 1320 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 100 0 0 {name=M10 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 100 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 70 0 1 {name=l53 lab=stack_n}
 C {lab_pin.sym} 1980 100 0 0 {name=l54 lab=decide_p}
 C {lab_pin.sym} 2020 130 0 1 {name=l55 lab=decide_n}
 C {lab_pin.sym} 2020 100 0 1 {name=l56 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1250 250 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 250 0 0 {name=M11 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 220 0 1 {name=l57 lab=decide_p}
 C {lab_pin.sym} 1230 250 0 0 {name=l58 lab=decide_n}
 C {lab_pin.sym} 1270 280 0 1 {name=l59 lab=avss}
 C {lab_pin.sym} 1270 250 0 1 {name=l60 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 250 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 250 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 1 {name=l61 lab=decide_n}
 C {lab_pin.sym} 1980 250 0 0 {name=l62 lab=decide_p}
 C {lab_pin.sym} 2020 280 0 1 {name=l63 lab=avss}
 C {lab_pin.sym} 2020 250 0 1 {name=l64 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2750 -50 0 0 {name=M13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2750 -50 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2770 -80 0 1 {name=l65 lab=stack_p}
 C {lab_pin.sym} 2730 -50 0 0 {name=l66 lab=clk}
 C {lab_pin.sym} 2770 -20 0 1 {name=l67 lab=avss}
 C {lab_pin.sym} 2770 -50 0 1 {name=l68 lab=avss}
 T {reset switches} 2820 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2750 100 0 0 {name=M14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2750 100 0 0 {name=M14 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2770 70 0 1 {name=l69 lab=stack_n}
 C {lab_pin.sym} 2730 100 0 0 {name=l70 lab=clk}
 C {lab_pin.sym} 2770 130 0 1 {name=l71 lab=avss}
 C {lab_pin.sym} 2770 100 0 1 {name=l72 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2750 250 0 0 {name=M15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2750 250 0 0 {name=M15 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2770 220 0 1 {name=l73 lab=decide_p}
 C {lab_pin.sym} 2730 250 0 0 {name=l74 lab=clk}
 C {lab_pin.sym} 2770 280 0 1 {name=l75 lab=avss}
 C {lab_pin.sym} 2770 250 0 1 {name=l76 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2750 400 0 0 {name=M16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2750 400 0 0 {name=M16 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2770 370 0 1 {name=l77 lab=decide_n}
 C {lab_pin.sym} 2730 400 0 0 {name=l78 lab=clk}
 C {lab_pin.sym} 2770 430 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 2770 400 0 1 {name=l80 lab=avss}
 T {NAND latch} 3850 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -200 0 0 {name=M17 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -200 0 0 {name=M17 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -230 0 1 {name=l81 lab=avdd}
 C {lab_pin.sym} 3980 -200 0 0 {name=l82 lab=decide_p}
 C {lab_pin.sym} 4020 -170 0 1 {name=l83 lab=set_n}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 4020 -130 0 1 {name=l85 lab=set_n}
 C {lab_pin.sym} 3980 -100 0 0 {name=l86 lab=decide_p}
 C {lab_pin.sym} 4020 -70 0 1 {name=l87 lab=avss}
 C {lab_pin.sym} 4020 -100 0 1 {name=l88 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4750 -200 0 0 {name=M19 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4750 -200 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4770 -230 0 1 {name=l89 lab=avdd}
 C {lab_pin.sym} 4730 -200 0 0 {name=l90 lab=decide_n}
 C {lab_pin.sym} 4770 -170 0 1 {name=l91 lab=reset_n}
@@ -147,57 +147,58 @@ C {lab_pin.sym} 4770 -130 0 1 {name=l93 lab=reset_n}
 C {lab_pin.sym} 4730 -100 0 0 {name=l94 lab=decide_n}
 C {lab_pin.sym} 4770 -70 0 1 {name=l95 lab=avss}
 C {lab_pin.sym} 4770 -100 0 1 {name=l96 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 50 0 0 {name=M21 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 50 0 0 {name=M21 l=1u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 20 0 1 {name=l97 lab=avdd}
 C {lab_pin.sym} 3980 50 0 0 {name=l98 lab=set_n}
 C {lab_pin.sym} 4020 80 0 1 {name=l99 lab=state}
 C {lab_pin.sym} 4020 50 0 1 {name=l100 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4375 50 0 0 {name=M22 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4375 50 0 0 {name=M22 l=1u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4395 20 0 1 {name=l101 lab=avdd}
 C {lab_pin.sym} 4355 50 0 0 {name=l102 lab=state_n}
 C {lab_pin.sym} 4395 80 0 1 {name=l103 lab=state}
 C {lab_pin.sym} 4395 50 0 1 {name=l104 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 150 0 0 {name=M23 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 150 0 0 {name=M23 l=1u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 120 0 1 {name=l105 lab=state}
 C {lab_pin.sym} 3980 150 0 0 {name=l106 lab=set_n}
 C {lab_pin.sym} 4020 180 0 1 {name=l107 lab=state_stack}
 C {lab_pin.sym} 4020 150 0 1 {name=l108 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 250 0 0 {name=M24 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 250 0 0 {name=M24 l=1u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 220 0 1 {name=l109 lab=state_stack}
 C {lab_pin.sym} 3980 250 0 0 {name=l110 lab=state_n}
 C {lab_pin.sym} 4020 280 0 1 {name=l111 lab=avss}
 C {lab_pin.sym} 4020 250 0 1 {name=l112 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4750 50 0 0 {name=M25 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4750 50 0 0 {name=M25 l=1u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4770 20 0 1 {name=l113 lab=avdd}
 C {lab_pin.sym} 4730 50 0 0 {name=l114 lab=reset_n}
 C {lab_pin.sym} 4770 80 0 1 {name=l115 lab=state_n}
 C {lab_pin.sym} 4770 50 0 1 {name=l116 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5125 50 0 0 {name=M26 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5125 50 0 0 {name=M26 l=1u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5145 20 0 1 {name=l117 lab=avdd}
 C {lab_pin.sym} 5105 50 0 0 {name=l118 lab=state}
 C {lab_pin.sym} 5145 80 0 1 {name=l119 lab=state_n}
 C {lab_pin.sym} 5145 50 0 1 {name=l120 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4750 150 0 0 {name=M27 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4750 150 0 0 {name=M27 l=1u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4770 120 0 1 {name=l121 lab=state_n}
 C {lab_pin.sym} 4730 150 0 0 {name=l122 lab=reset_n}
 C {lab_pin.sym} 4770 180 0 1 {name=l123 lab=state_n_stack}
 C {lab_pin.sym} 4770 150 0 1 {name=l124 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4750 250 0 0 {name=M28 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4750 250 0 0 {name=M28 l=1u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4770 220 0 1 {name=l125 lab=state_n_stack}
 C {lab_pin.sym} 4730 250 0 0 {name=l126 lab=state}
 C {lab_pin.sym} 4770 280 0 1 {name=l127 lab=avss}
 C {lab_pin.sym} 4770 250 0 1 {name=l128 lab=avss}
 T {output inverter} 3850 350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 450 0 0 {name=M29 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 450 0 0 {name=M29 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 420 0 1 {name=l129 lab=avdd}
 C {lab_pin.sym} 3980 450 0 0 {name=l130 lab=state_n}
 C {lab_pin.sym} 4020 480 0 1 {name=l131 lab=out}
 C {lab_pin.sym} 4020 450 0 1 {name=l132 lab=avdd}
 T {out high when inp is above inn} 4070 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 550 0 0 {name=M30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 550 0 0 {name=M30 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 520 0 1 {name=l133 lab=out}
 C {lab_pin.sym} 3980 550 0 0 {name=l134 lab=state_n}
 C {lab_pin.sym} 4020 580 0 1 {name=l135 lab=avss}
 C {lab_pin.sym} 4020 550 0 1 {name=l136 lab=avss}
 T {junction areas from w and ng (as, ad, ps, pd left unset)} -2100 650 0 0 0.2 0.2 {}
 T {nMOS bulks on avss} -2100 690 0 0 0.2 0.2 {}
+T {L=1u, not the shortest, on every hv device that switches across 3.3 V: at 0.4 to 0.5u the lateral field drives the kit's impact-ionisation current, and ngspice's transient stalls} -840 720 0 0 0.2 0.2 {}

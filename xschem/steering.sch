@@ -38,53 +38,53 @@ C {lab_pin.sym} 180 -400 0 0 {name=l14 lab=up_delay1}
 C {lab_pin.sym} 220 -370 0 1 {name=l15 lab=avss}
 C {lab_pin.sym} 220 -400 0 1 {name=l16 lab=avss}
 T {NOR(up, up_late): sensor leaves dump only after it reached sum} 400 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -550 0 0 {name=MUP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -550 0 0 {name=MUP3 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -580 0 1 {name=l17 lab=avdd}
 C {lab_pin.sym} 380 -550 0 0 {name=l18 lab=up}
 C {lab_pin.sym} 420 -520 0 1 {name=l19 lab=up_nor_mid}
 C {lab_pin.sym} 420 -550 0 1 {name=l20 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -450 0 0 {name=MUP4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -450 0 0 {name=MUP4 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 1 {name=l21 lab=up_nor_mid}
 C {lab_pin.sym} 380 -450 0 0 {name=l22 lab=up_late}
 C {lab_pin.sym} 420 -420 0 1 {name=l23 lab=sensor_sum_b}
 C {lab_pin.sym} 420 -450 0 1 {name=l24 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -350 0 0 {name=MUN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -350 0 0 {name=MUN3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -380 0 1 {name=l25 lab=sensor_sum_b}
 C {lab_pin.sym} 380 -350 0 0 {name=l26 lab=up}
 C {lab_pin.sym} 420 -320 0 1 {name=l27 lab=avss}
 C {lab_pin.sym} 420 -350 0 1 {name=l28 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -350 0 0 {name=MUN4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -350 0 0 {name=MUN4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -380 0 1 {name=l29 lab=sensor_sum_b}
 C {lab_pin.sym} 580 -350 0 0 {name=l30 lab=up_late}
 C {lab_pin.sym} 620 -320 0 1 {name=l31 lab=avss}
 C {lab_pin.sym} 620 -350 0 1 {name=l32 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=MUP5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=MUP5 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 1 {name=l33 lab=avdd}
 C {lab_pin.sym} 780 -500 0 0 {name=l34 lab=sensor_sum_b}
 C {lab_pin.sym} 820 -470 0 1 {name=l35 lab=sensor_sum}
 C {lab_pin.sym} 820 -500 0 1 {name=l36 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -400 0 0 {name=MUN5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -400 0 0 {name=MUN5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=l37 lab=sensor_sum}
 C {lab_pin.sym} 780 -400 0 0 {name=l38 lab=sensor_sum_b}
 C {lab_pin.sym} 820 -370 0 1 {name=l39 lab=avss}
 C {lab_pin.sym} 820 -400 0 1 {name=l40 lab=avss}
 T {NAND(up, up_late): sensor reaches dump before it leaves sum} 1000 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -500 0 0 {name=MUP6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -500 0 0 {name=MUP6 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 1 {name=l41 lab=avdd}
 C {lab_pin.sym} 980 -500 0 0 {name=l42 lab=up}
 C {lab_pin.sym} 1020 -470 0 1 {name=l43 lab=sensor_dump}
 C {lab_pin.sym} 1020 -500 0 1 {name=l44 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -500 0 0 {name=MUP7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -500 0 0 {name=MUP7 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l45 lab=avdd}
 C {lab_pin.sym} 1180 -500 0 0 {name=l46 lab=up_late}
 C {lab_pin.sym} 1220 -470 0 1 {name=l47 lab=sensor_dump}
 C {lab_pin.sym} 1220 -500 0 1 {name=l48 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -400 0 0 {name=MUN6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -400 0 0 {name=MUN6 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l49 lab=sensor_dump}
 C {lab_pin.sym} 980 -400 0 0 {name=l50 lab=up}
 C {lab_pin.sym} 1020 -370 0 1 {name=l51 lab=up_nand_mid}
 C {lab_pin.sym} 1020 -400 0 1 {name=l52 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -300 0 0 {name=MUN7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -300 0 0 {name=MUN7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l53 lab=up_nand_mid}
 C {lab_pin.sym} 980 -300 0 0 {name=l54 lab=up_late}
 C {lab_pin.sym} 1020 -270 0 1 {name=l55 lab=avss}
@@ -123,52 +123,52 @@ C {lab_pin.sym} 180 100 0 0 {name=l78 lab=dn_delay1}
 C {lab_pin.sym} 220 130 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 220 100 0 1 {name=l80 lab=avss}
 T {NOR(dn, dn_late): the sink never floats, so its cascode never collapses} 400 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -50 0 0 {name=MDP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -50 0 0 {name=MDP3 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -80 0 1 {name=l81 lab=avdd}
 C {lab_pin.sym} 380 -50 0 0 {name=l82 lab=dn}
 C {lab_pin.sym} 420 -20 0 1 {name=l83 lab=dn_nor_mid}
 C {lab_pin.sym} 420 -50 0 1 {name=l84 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 50 0 0 {name=MDP4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 50 0 0 {name=MDP4 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 20 0 1 {name=l85 lab=dn_nor_mid}
 C {lab_pin.sym} 380 50 0 0 {name=l86 lab=dn_late}
 C {lab_pin.sym} 420 80 0 1 {name=l87 lab=reference_sum_b}
 C {lab_pin.sym} 420 50 0 1 {name=l88 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 150 0 0 {name=MDN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 150 0 0 {name=MDN3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l89 lab=reference_sum_b}
 C {lab_pin.sym} 380 150 0 0 {name=l90 lab=dn}
 C {lab_pin.sym} 420 180 0 1 {name=l91 lab=avss}
 C {lab_pin.sym} 420 150 0 1 {name=l92 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=MDN4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=MDN4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=l93 lab=reference_sum_b}
 C {lab_pin.sym} 580 150 0 0 {name=l94 lab=dn_late}
 C {lab_pin.sym} 620 180 0 1 {name=l95 lab=avss}
 C {lab_pin.sym} 620 150 0 1 {name=l96 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MDP5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MDP5 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l97 lab=avdd}
 C {lab_pin.sym} 780 0 0 0 {name=l98 lab=reference_sum_b}
 C {lab_pin.sym} 820 30 0 1 {name=l99 lab=reference_sum}
 C {lab_pin.sym} 820 0 0 1 {name=l100 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=MDN5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=MDN5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 1 {name=l101 lab=reference_sum}
 C {lab_pin.sym} 780 100 0 0 {name=l102 lab=reference_sum_b}
 C {lab_pin.sym} 820 130 0 1 {name=l103 lab=avss}
 C {lab_pin.sym} 820 100 0 1 {name=l104 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MDP6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MDP6 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l105 lab=avdd}
 C {lab_pin.sym} 980 0 0 0 {name=l106 lab=dn}
 C {lab_pin.sym} 1020 30 0 1 {name=l107 lab=reference_dump}
 C {lab_pin.sym} 1020 0 0 1 {name=l108 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MDP7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MDP7 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l109 lab=avdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l110 lab=dn_late}
 C {lab_pin.sym} 1220 30 0 1 {name=l111 lab=reference_dump}
 C {lab_pin.sym} 1220 0 0 1 {name=l112 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MDN6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MDN6 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=l113 lab=reference_dump}
 C {lab_pin.sym} 980 100 0 0 {name=l114 lab=dn}
 C {lab_pin.sym} 1020 130 0 1 {name=l115 lab=dn_nand_mid}
 C {lab_pin.sym} 1020 100 0 1 {name=l116 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MDN7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MDN7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l117 lab=dn_nand_mid}
 C {lab_pin.sym} 980 200 0 0 {name=l118 lab=dn_late}
 C {lab_pin.sym} 1020 230 0 1 {name=l119 lab=avss}
@@ -210,3 +210,4 @@ C {sg13g2_pr/cap_cmim.sym} 800 480 0 0 {name=CP model=cap_cmim w=1.14e-6 l=1.14e
 C {lab_pin.sym} 800 450 0 1 {name=l141 lab=pedestal}
 C {lab_pin.sym} 800 510 0 1 {name=l142 lab=avss}
 T {Junction areas: the kit's subcircuit computes as/ad/ps/pd from w and ng, as none is given} 0 600 0 0 0.2 0.2 {}
+T {L=1u, not the shortest, on every hv device that switches across 3.3 V: at 0.4 to 0.5u the lateral field drives the kit's impact-ionisation current, and ngspice's transient stalls} -840 630 0 0 0.2 0.2 {}

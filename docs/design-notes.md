@@ -47,10 +47,18 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   run. The configuration sets xtrtol=7, the analog default.
 - The first sensor-gate servo in the benches latched to an absurd operating point (gate at -298 kV).
   The test currents now come from diode-connected replica sensors fed by a current sink.
-- Every channel run (convert, zero, idd) stops with 'timestep too small, cause unrecorded' at a
+- Every channel run (convert, zero, idd) stopped with 'timestep too small, cause unrecorded' at a
   clock edge, between 4 and 120 us, at tt, ss and ff. A deck of the comparator alone, clocked through
-  a level_up from a kit buffer, shows the same within 3 to 80 us; with an ideal 2 ns clock it runs
-  100 us, and with ideal 0.2 ns edges it fails again near balance. Removing the latch's tail (M6) or
-  its cross-coupled pMOS (M9, M10) makes it run; no solver option (reltol 1e-4, trap, Euler, itl4,
-  gmin, pivtol, KLU, xtrtol) and no added node capacitance, gate resistance or slower internal clock
-  did. The cause is not found yet, and the channel rows stay open in signoff/pending.
+  a level_up, showed the same within 3 to 80 us, and no solver option (reltol 1e-4, trap, Euler,
+  itl4, gmin, pivtol, KLU, trtol) cured it. With the kit's hv impact-ionisation switch turned off in
+  a scratch copy of the models the deck ran 100 us at every corner, so the cause is that current in
+  devices of L=0.4 to 0.5u switching across 3.3 V. Every hv device that switches across the full
+  supply in the comparator, level_up, level_down and the steering logic now has L=1u (W doubled).
+  The comparator deck and the convert bench then run through.
+- The operating point of a channel run converged only through ngspice's transient fallback, which
+  leaves latches in an arbitrary state. The channel benches now power up from zero over 2 us and start
+  the transient without an operating point (uic), so every latch starts from a defined state.
+- The loop bench's operating point fell back to a transient one at two corners, which does not
+  short the 1e9 H path, and vint sat 0.5 to 0.7 V from vcm. Nodes that only hold charge in operation
+  (gate stacks, the latch, the pedestal) left the DC problem without one solution. The bench now
+  holds the comparator in reset and the pedestal precharged, and gives every node 1e12 ohm.

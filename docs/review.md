@@ -16,3 +16,14 @@ it is not yet.
 | R8 | no simulation-time budget | each channel run is one priming conversion plus the judged ones; tolerances set once (gear, reltol 1e-3, xtrtol 7) | README's table of CPU time per bench from the CI run |
 | R9 | the reference OTA may lack headroom at 0.5 V | pMOS input pair with its bulk on avdd, wide pass device | ref_loop bench prints headroom_v at every corner |
 | R10 | smaller findings | sg13g2_buf_1 in front of the core; OTA linear to 0.25 V; the comparator in the noise estimate; the sensor on its own supply in idd; make-before-break overlap counted | benches/channel.spice, idd bench; the dump buffer's loop row and the noise estimate are open (dump_buffer_loop, input_noise) |
+
+## Second review of the plan
+
+A second reading of the plan and the specification, with no simulation, gave three cases. Each is
+entered here with what the design now does about it.
+
+| case | failing case | handling | shown by |
+|---|---|---|---|
+| S1 | the steering budget allowed a net charge of either sign, so at zero input vint could creep up unseen for thousands of conversions and later valid codes read far too low | the pedestal is defined as the net of all charge into sum in a zero-input conversion, switch overlap and a 0.5 pF sensor node included (the largest the macro is specified for), and must lie within 0.1 to 0.5 LSB | zero bench, row zero_pedestal, from the change of vint's held level, in every mismatch sample at every corner |
+| S2 | with rppd +10% and mismatch -3.5%, a mid-code trim puts the 90% tester reading over 255, the clipped code biases the inferred Iref and the tool writes code 27 instead of 30 (+2.6% gain error) | the trim tool must measure at code 31, where Iref is highest, and refuse any reading with ovr set; its tests must include Iref 12% low at mid code | open: the trim tool is not built yet (trim_tool in signoff/pending carries the rule) |
+| S3 | valid did not say which code is the first good one or when a new code arrives, so a steady input repeats equal codes that a tester cannot tell apart | valid is a one-clock pulse at the end of every completed conversion, with code and ovr held until the next pulse; the first run-down after reset that ends on a trip only primes and gives no pulse; a run-down stopped at 320 clocks reports 255 with ovr and the next conversion primes again (rtl/controller.sv) | the convert and zero benches read codes at valid pulses; the controller's self-checking bench is open (felsic_ion:spec:logic_bench) |
