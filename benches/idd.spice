@@ -9,6 +9,9 @@ xs50 s50_g s50_g sens isfet
 i50 s50_g 0 100n
 rgate s50_g gate 10k
 
+* the clock lead from the tester buffer to the pin
+xw_clk_lead clk 0 cparasitic c=10f
+
 .tran 20n 165u uic
 .control
 run

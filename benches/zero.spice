@@ -9,18 +9,22 @@ felsic-ion zero: one priming conversion at 10%, then two conversions with the se
 xs10 s10_g s10_g sens isfet
 i10 s10_g 0 20n
 
-* The sensor turns off while it sits on dump after the first run-up, counted on up.
+* The sensor turns off while it sits on dump after the first run-up, counted on up, and stays
+* off for the next three run-ups.
 aup_in [xcore.up] [up_d] up_bridge
 .model up_bridge adc_bridge (in_low={dvdd/2} in_high={dvdd/2})
 aup_inv up_d up_n invert
 .model invert d_inverter (rise_delay=1n fall_delay=1n)
 acount0 one up_n zero zero count0 count0_n toggle
+acount1 one count0_n zero zero count1 count1_n toggle
 .model toggle d_tff (clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n)
 aone one high
 .model high d_pullup
 azero zero low
 .model low d_pulldown
-aselect_out [count0] [select_v] select_dac
+aselect [count0 count1] select either
+.model either d_or (rise_delay=1n fall_delay=1n)
+aselect_out [select] [select_v] select_dac
 .model select_dac dac_bridge (out_low=0 out_high=1 t_rise=100n t_fall=100n)
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(sens) - v(s10_g))
 rgate gate_src gate 10k

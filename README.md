@@ -28,8 +28,29 @@ The analog blocks run from a 3.0 to 3.6 V supply on sg13_hv devices, the control
 ## Results
 
 Every figure below is from the schematic (transistor-level netlists of the xschem leaves, no
-layout yet), from `signoff run signoff/felsic_ion.toml` in the CI run of this release, at the corner
-named. RESULTS_TABLE
+layout yet), from `signoff sim signoff/felsic_ion.toml BENCH --corner CORNER` runs of this release's
+benches and configuration, at the corner named. CI's `signoff run` repeats them.
+
+| row of the specification | limit | figure | corner | source |
+|---|---|---|---|---|
+| conversion at typical: mean code of two conversions minus 64 Iin/Iref | ±1.5 LSB | +0.14 (10%), +0.56 (90%) | tt | convert bench, schematic |
+| integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 93.0 / 103.0 / 84.1 | tt / ss_cold / ff_hot | ota_loop bench, schematic |
+| reference loop phase margin | ≥ 45° | 68.9 / 70.0 / 67.0 | tt / ss_cold / ff_hot | ref_loop bench, schematic |
+| bias settled to 1% after a 10 us ramp | ≤ 20 us | 4.5 / 11.7 / 0.7 | tt / ss_cold / ff_hot | startup bench, schematic |
+
+The convert run at tt read codes 25.5 and 228.5 (pair means) against 25.36 and 227.94 from the
+measured sensor currents (20.06 nA and 180.31 nA) and the replica's 50.63 nA. Its fractional codes
+lie 0.31 to 0.37 LSB above 64 Iin/Iref at both levels, which is the designed pedestal and the
+make-before-break overlap, an offset that cancels in the gain. Rows not listed here are open, each
+with its reason, in signoff/pending: the conversion at the other corners, the zero code, the
+pedestal and the supply current are read from the channel benches in CI; gain, drift, the model,
+the logic bench and the flow come with later releases.
+
+CPU time of one run of each bench (single-threaded ngspice, wall time of the run on an otherwise
+shared 8-core machine): convert about 30 min, zero about 12 min, idd about 15 min, ota_loop 30 s,
+ref_loop 10 s, startup 20 s. A whole `signoff run` takes about 100 minutes on 8 cores, most of it the
+30 mismatch runs of the zero bench and the three convert runs, against the 30 minutes that CI aims
+at; the figures above come from `signoff sim` runs of the same benches and configuration.
 
 ## Use
 
