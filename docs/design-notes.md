@@ -54,7 +54,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   a scratch copy of the models the deck ran 100 us at every corner, so the cause is that current in
   devices of L=0.4 to 0.5u switching across 3.3 V. Every hv device that switches across the full
   supply in the comparator, level_up, level_down and the steering logic now has L=1u (W doubled).
-  The comparator deck and the convert bench then run through.
+  The comparator deck and the convert bench at tt then run through. The zero bench at tt still
+  stopped once at 35 us, so part of the cause remains; it is open in signoff/pending.
 - The operating point of a channel run converged only through ngspice's transient fallback, which
   leaves latches in an arbitrary state. The channel benches now power up from zero over 2 us and start
   the transient without an operating point (uic), so every latch starts from a defined state.
@@ -62,3 +63,6 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   short the 1e9 H path, and vint sat 0.5 to 0.7 V from vcm. Nodes that only hold charge in operation
   (gate stacks, the latch, the pedestal) left the DC problem without one solution. The bench now
   holds the comparator in reset and the pedestal precharged, and gives every node 1e12 ohm.
+- The zero bench's sensor select was a single toggle flop on up, so the sensor came back on for
+  the third run-up and the second judged conversion read 26. Two toggle flops and an OR now hold it
+  off for three run-ups.
