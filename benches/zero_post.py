@@ -16,14 +16,18 @@ def main():
     found = judged_conversions(table, threshold)
     if len(found) < 2:
         sys.exit(f"zero: {len(found)} valid conversions, two needed")
-    if any(abs(record.iin) > 1e-10 for record in found[:2]):
+    # Off, against the 20 nA of priming: what remains is the sensor node's leakage and charge sharing.
+    if any(abs(record.iin) > 1e-9 for record in found[:2]):
         sys.exit("zero: the sensor was not off in the judged conversions")
 
     print(f"zero_code = {found[1].code}")
     print(f"first_zero_code = {found[0].code}")
+    # The judged conversion is the third: priming, a zero after 20 nA, then a zero after a zero.
     charges = pedestals(table, threshold)
-    for code, charge in charges[-2:]:
-        print(f"pedestal_lsb = {charge:.4f}")
+    if len(charges) < 3:
+        sys.exit(f"zero: {len(charges)} conversions with a following run-up, three needed")
+    print(f"pedestal_lsb = {charges[2][1]:.4f}")
+    print(f"first_pedestal_lsb = {charges[1][1]:.4f}")
     print(f"dump_minus_sum_mv = {found[1].dump_offset * 1e3:.3f}")
 
 

@@ -33,7 +33,7 @@ benches and configuration, at the corner named. CI's `signoff run` repeats them.
 
 | row of the specification | limit | figure | corner | source |
 |---|---|---|---|---|
-| conversion at typical: mean code of two conversions minus 64 Iin/Iref | ±1.5 LSB | +0.14 (10%), +0.56 (90%) | tt | convert bench, schematic |
+| conversion: mean code of two conversions minus 64 Iin/Iref, at 10% and 90% | ±1.5 LSB | +0.14, +0.56 / +0.38, +0.54 / +0.24, +0.27 | tt / ss_cold / ff_hot | convert bench, schematic |
 | analog supply current, mean over a conversion at 50%, sensor excluded | ≤ 60 uA | 31.7 uA | tt | idd bench, schematic |
 | integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 93.0 / 103.0 / 84.1 | tt / ss_cold / ff_hot | ota_loop bench, schematic |
 | reference loop phase margin | ≥ 45° | 68.9 / 70.0 / 67.0 | tt / ss_cold / ff_hot | ref_loop bench, schematic |
@@ -43,8 +43,9 @@ The convert run at tt read codes 25.5 and 228.5 (pair means) against 25.36 and 2
 measured sensor currents (20.06 nA and 180.31 nA) and the replica's 50.63 nA. Its fractional codes
 lie 0.31 to 0.37 LSB above 64 Iin/Iref at both levels, which is the designed pedestal and the
 make-before-break overlap, an offset that cancels in the gain. Rows not listed here are open, each
-with its reason, in signoff/pending: the conversion at the other corners, the zero code and the
-pedestal (a finished zero run at tt read code 0 and 0.26 LSB) are read from the channel benches in CI; gain, drift, the model,
+with its reason, in signoff/pending: the zero code and the pedestal (nominal zero runs read code 0
+at ss_cold and ff_hot, and a pedestal of 0.32 and 0.34 LSB; the nominal run at tt stopped with
+'timestep too small') are not met yet in every mismatch sample; gain, drift, the model,
 the logic bench and the flow come with later releases.
 
 CPU time of one run of each bench (single-threaded ngspice, wall time of the run on an otherwise

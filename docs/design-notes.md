@@ -66,3 +66,10 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - The zero bench's sensor select was a single toggle flop on up, so the sensor came back on for
   the third run-up and the second judged conversion read 26. Two toggle flops and an OR now hold it
   off for three run-ups.
+- At ss_cold the first zero-input conversion after a 20 nA conversion left -0.08 LSB on sum, while
+  the next one left +0.32 LSB. The row judges a zero-input conversion after a zero-input one, as the
+  zero code does, and the bench prints the first one beside it (first_pedestal_lsb). The sensor's
+  turn-off transient behind the negative value is not analysed yet.
+- The zero bench's check that the sensor is off used 0.1 nA, below the 0.11 nA of sensor-node
+  leakage and charge sharing seen at ss_cold. It now uses 1 nA, which still tells off from the 20 nA
+  of priming.
