@@ -66,13 +66,14 @@ def judged_conversions(table, threshold):
         else:
             iref = -conversion.mean_over(table, "erep", start, end)
         high = "select" in table and conversion.mean_over(table, "select", start, end) > 0.5
+        sum_volts = conversion.mean_over(table, "sum", start, end)
         records.append(Record(
             code=code, ovr=ovr,
             iin=conversion.mean_over(table, "iin", start, end), iref=iref,
             fractional=last.fractional, high_input=bool(high),
-            sum_volts=conversion.mean_over(table, "sum", start, end),
-            replica_offset=conversion.mean_over(table, "rep_sink", start, end) - conversion.mean_over(table, "sum", start, end),
-            dump_offset=conversion.mean_over(table, "dump", start, end) - conversion.mean_over(table, "sum", start, end),
+            sum_volts=sum_volts,
+            replica_offset=conversion.mean_over(table, "rep_sink", start, end) - sum_volts,
+            dump_offset=conversion.mean_over(table, "dump", start, end) - sum_volts,
         ))
     if records and np.any([record.iref <= 0 for record in records]):
         raise WaveformError("the replica's current has the wrong sign")
