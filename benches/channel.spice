@@ -1,12 +1,6 @@
-* The channel on the bench: supplies, logic inputs through kit buffers, the core, the sensor on a
-* supply of its own, and a replica reference that gives Iref. A deck drives the node gate.
-
-* SUPPLIES
-* Every run powers up from zero over 2 us, so that the latches and the bias start from a defined
-* state rather than from an operating point that ngspice finds only by its transient fallback.
-vavdd avdd 0 pwl(0 0 2u {vdd})
-vdvdd dvdd 0 pwl(0 0 2u {dvdd})
-vsens sens 0 pwl(0 0 2u {vdd})
+* The channel on the bench: logic inputs through kit buffers, the core, the sensor on a supply of
+* its own (sens), and a replica reference that gives Iref. A deck gives the supplies avdd, dvdd and
+* sens, the parameter trim_code and the node gate.
 
 * CLOCK AND LOGIC INPUTS
 * 4 MHz with 2 ns edges from the tester, then a kit buffer on dvdd
@@ -15,12 +9,22 @@ xbuf_clk clk clk_src dvdd 0 sg13g2_buf_1
 vrst rst_src 0 pwl(0 0 3u 0 3.002u {dvdd})
 xbuf_rst rst_n rst_src dvdd 0 sg13g2_buf_1
 xbuf_run run dvdd dvdd 0 sg13g2_buf_1
-* trim code 16, the middle of the range
-xbuf_t0 trim0 0 dvdd 0 sg13g2_buf_1
-xbuf_t1 trim1 0 dvdd 0 sg13g2_buf_1
-xbuf_t2 trim2 0 dvdd 0 sg13g2_buf_1
-xbuf_t3 trim3 0 dvdd 0 sg13g2_buf_1
-xbuf_t4 trim4 dvdd dvdd 0 sg13g2_buf_1
+* trim code from the parameter trim_code, bit k high at dvdd
+.param trim_b0={trim_code - 2*floor(trim_code/2)}
+.param trim_b1={floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_b2={floor(trim_code/4) - 2*floor(trim_code/8)}
+.param trim_b3={floor(trim_code/8) - 2*floor(trim_code/16)}
+.param trim_b4={floor(trim_code/16) - 2*floor(trim_code/32)}
+btrim0 trim0_src 0 v={trim_b0}*v(dvdd)
+btrim1 trim1_src 0 v={trim_b1}*v(dvdd)
+btrim2 trim2_src 0 v={trim_b2}*v(dvdd)
+btrim3 trim3_src 0 v={trim_b3}*v(dvdd)
+btrim4 trim4_src 0 v={trim_b4}*v(dvdd)
+xbuf_t0 trim0 trim0_src dvdd 0 sg13g2_buf_1
+xbuf_t1 trim1 trim1_src dvdd 0 sg13g2_buf_1
+xbuf_t2 trim2 trim2_src dvdd 0 sg13g2_buf_1
+xbuf_t3 trim3 trim3_src dvdd 0 sg13g2_buf_1
+xbuf_t4 trim4 trim4_src dvdd 0 sg13g2_buf_1
 
 * REFERENCE VOLTAGE through 1 kohm
 vvref vref_src 0 pwl(0 0 2u 0.5)

@@ -2,6 +2,14 @@ felsic-ion idd: mean analog supply current over one conversion at 50% of full sc
 .include $ROOT/spice/felsic_ion_core.spice
 .include $ROOT/spice/controller_cosim.spice
 .include $ROOT/benches/isfet.spice
+* SUPPLIES: each run powers up from zero over 2 us, so that the latches and the bias start from a
+* defined state rather than from an operating point that ngspice finds only by its transient fallback
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 pwl(0 0 2u {dvdd})
+vsens sens 0 pwl(0 0 2u {vdd})
+* trim code 16, the middle of the range
+.param trim_code=16
+
 .include $ROOT/benches/channel.spice
 
 * SENSOR at 100 nA, on its own supply so that its current stays out of avdd
@@ -12,7 +20,8 @@ rgate s50_g gate 10k
 * the clock lead from the tester buffer to the pin
 xw_clk_lead clk 0 cparasitic c=10f
 
-.tran 20n 165u uic
+* steps of at most 5 ns: with the default of 20 ns some channel runs stopped at a clock edge
+.tran 20n 165u 0 5n uic
 .control
 run
 meas tran first when v(xcore.up)=0.6 rise=2

@@ -2,6 +2,14 @@ felsic-ion zero: one priming conversion at 10%, then two conversions with the se
 .include $ROOT/spice/felsic_ion_core.spice
 .include $ROOT/spice/controller_cosim.spice
 .include $ROOT/benches/isfet.spice
+* SUPPLIES: each run powers up from zero over 2 us, so that the latches and the bias start from a
+* defined state rather than from an operating point that ngspice finds only by its transient fallback
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 pwl(0 0 2u {dvdd})
+vsens sens 0 pwl(0 0 2u {vdd})
+* trim code 16, the middle of the range
+.param trim_code=16
+
 .include $ROOT/benches/channel.spice
 
 * SENSOR: a diode-connected replica carrying 20 nA for priming, then the gate at the sensor's
@@ -29,7 +37,8 @@ aselect_out [select] [select_v] select_dac
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(sens) - v(s10_g))
 rgate gate_src gate 10k
 
-.tran 20n 135u uic
+* steps of at most 5 ns: with the default of 20 ns some channel runs stopped at a clock edge
+.tran 20n 135u 0 5n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) i(erep) v(xcore.sum) v(rep_sink) v(xcore.vcm)

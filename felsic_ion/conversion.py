@@ -94,6 +94,16 @@ def held_level(table, threshold, conversion, period):
     return float(np.interp(after[0], table["time"], table["vint"]))
 
 
+def passes(table, threshold, conversion, level):
+    """Whether vint, sampled at the sampling edges inside the run-down, starts below level and ends above it."""
+    falling = clock_edges(table, threshold, False)
+    inside = falling[(falling > conversion.rundown_start) & (falling < conversion.rundown_end)]
+    if len(inside) < 2:
+        return False
+    samples = np.interp(inside, table["time"], table["vint"])
+    return bool(samples[0] < level <= samples[-1])
+
+
 def level_crossing(table, threshold, conversion, level):
     """When vint passes level upward inside the run-down, between two sampling edges."""
     falling = clock_edges(table, threshold, False)
@@ -117,9 +127,12 @@ def fractional_codes(table, threshold, period, conversions=None, lsb_volts=LSB_V
             lower = min(held_level(table, threshold, previous, period),
                         held_level(table, threshold, conversion, period))
             level = lower - COMMON_LEVEL_LSB * lsb_volts
-            this = level_crossing(table, threshold, conversion, level)
-            last = level_crossing(table, threshold, previous, level)
-            conversion.fractional = (this - conversion.rundown_start + previous.rundown_end - last) / period
+            # A run-down of a clock or two (a zero input) never reaches the common level: its
+            # fractional code, and that of the next conversion, stay unmeasured (None).
+            if passes(table, threshold, conversion, level) and passes(table, threshold, previous, level):
+                this = level_crossing(table, threshold, conversion, level)
+                last = level_crossing(table, threshold, previous, level)
+                conversion.fractional = (this - conversion.rundown_start + previous.rundown_end - last) / period
         previous = conversion
     return conversions
 

@@ -19,6 +19,14 @@ def test_fractional_code_is_64_iin_over_iref_with_a_trip_below_vcm():
     assert found[1:] == pytest.approx([25.6, 230.4, 230.4], abs=0.02)
 
 
+def test_a_run_down_too_short_for_the_common_level_leaves_two_codes_unmeasured():
+    table, codes = simulate([20e-9, 1e-9, 20e-9, 20e-9], vtrip=1.497)
+    assert 1 <= codes[1] <= 2
+    found = fractional(table)
+    assert found[:3] == [None, None, None]
+    assert found[3] == pytest.approx(25.6, abs=0.02)
+
+
 def test_counted_codes_carry_the_residue():
     table, codes = simulate([20e-9] * 5)
     counted = [c.clocks for c in conversion.phases(table, THRESHOLD, PERIOD)]

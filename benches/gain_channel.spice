@@ -1,0 +1,52 @@
+felsic-ion gain: priming and one conversion at 10%, then one at 90% of full scale
+* benches/gain.py puts the corner's models, the cells and .param trim_code in front of this deck.
+.include $ROOT/spice/felsic_ion_core.spice
+.include $ROOT/spice/controller_cosim.spice
+.include $ROOT/benches/isfet.spice
+
+* SUPPLIES: the run powers up from zero over 2 us, as in the other channel benches
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 pwl(0 0 2u {dvdd})
+vsens sens 0 pwl(0 0 2u {vdd})
+
+.include $ROOT/benches/channel.spice
+
+* SENSOR GATES FOR 20 nA AND 180 nA
+* Diode-connected replica sensors carrying the test currents; the current into iin is measured at
+* the pin over each run-up, so these set only the neighbourhood.
+xs10 s10_g s10_g sens isfet
+i10 s10_g 0 20n
+xs90 s90_g s90_g sens isfet
+i90 s90_g 0 180n
+
+* Two run-ups at 10%: priming and the first judged conversion. The sensor moves to 90% while it
+* sits on dump after the second run-up, counted on the controller's own up output.
+aup_in [xcore.up] [up_d] up_bridge
+.model up_bridge adc_bridge (in_low={dvdd/2} in_high={dvdd/2})
+aup_inv up_d up_n invert
+.model invert d_inverter (rise_delay=1n fall_delay=1n)
+acount0 one up_n zero zero count0 count0_n toggle
+acount1 one count0_n zero zero count1 count1_n toggle
+.model toggle d_tff (clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n)
+aone one high
+.model high d_pullup
+azero zero low
+.model low d_pulldown
+aselect_out [count1] [select_v] select_dac
+.model select_dac dac_bridge (out_low=0 out_high=1 t_rise=100n t_fall=100n)
+bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(s90_g) - v(s10_g))
+rgate gate_src gate 10k
+
+* steps of at most 5 ns: with the default of 20 ns some channel runs stopped at a clock edge
+.tran 20n 180u 0 5n uic
+.control
+save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
++ v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) i(erep) v(xcore.sum) v(rep_sink) v(xcore.vcm)
++ v(xcore.dump) v(select_v)
+run
+set wr_singlescale
+set wr_vecnames
+set wr_onlyvecnames
+wrdata channel.txt clk xcore.up xcore.dn xcore.vint valid code0 code1 code2 code3 code4 code5 code6
++ code7 ovr i(viin) i(erep) xcore.sum rep_sink xcore.vcm xcore.dump select_v
+.endc

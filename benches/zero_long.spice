@@ -1,0 +1,61 @@
+felsic-ion zero_long: priming at 10%, fifty zero-input conversions, then one at 10%
+.include $ROOT/spice/felsic_ion_core.spice
+.include $ROOT/spice/controller_cosim.spice
+.include $ROOT/benches/isfet.spice
+* SUPPLIES: the run powers up from zero over 2 us, as in the other channel benches
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 pwl(0 0 2u {dvdd})
+vsens sens 0 pwl(0 0 2u {vdd})
+* trim code 16, the middle of the range
+.param trim_code=16
+
+.include $ROOT/benches/channel.spice
+
+* Design review R3: if the net charge of a zero-input conversion pulled vint up, nothing would
+* bring it back, and a later conversion would read low. Here the sensor carries 20 nA for the first
+* run-up (priming), is off for the next fifty, and carries 20 nA again for the 52nd, which is judged.
+xs10 s10_g s10_g sens isfet
+i10 s10_g 0 20n
+
+* up falls counted by a ripple counter of six toggle flops
+aup_in [xcore.up] [up_d] up_bridge
+.model up_bridge adc_bridge (in_low={dvdd/2} in_high={dvdd/2})
+aup_inv up_d up_n invert
+.model invert d_inverter (rise_delay=1n fall_delay=1n)
+acount0 one up_n zero zero count0 count0_n toggle
+acount1 one count0_n zero zero count1 count1_n toggle
+acount2 one count1_n zero zero count2 count2_n toggle
+acount3 one count2_n zero zero count3 count3_n toggle
+acount4 one count3_n zero zero count4 count4_n toggle
+acount5 one count4_n zero zero count5 count5_n toggle
+.model toggle d_tff (clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n)
+aone one high
+.model high d_pullup
+azero zero low
+.model low d_pulldown
+* the sensor is on at count 0 (priming) and at count 51 = 110011 (the judged run-up)
+anone [count0 count1 count2 count3 count4 count5] at_zero none
+.model none d_nor (rise_delay=1n fall_delay=1n)
+afiftyone [count0 count1 count2_n count3_n count4 count5] at_fiftyone all
+.model all d_and (rise_delay=1n fall_delay=1n)
+aon [at_zero at_fiftyone] sensor_on either
+.model either d_or (rise_delay=1n fall_delay=1n)
+aon_out [sensor_on] [select_v] on_dac
+.model on_dac dac_bridge (out_low=0 out_high=1 t_rise=100n t_fall=100n)
+bgate gate_src 0 v=v(sens) + v(select_v)*(v(s10_g) - v(sens))
+rgate gate_src gate 10k
+
+* steps of at most 5 ns: with the default of 20 ns some channel runs stopped at a clock edge
+.tran 20n 1000u 0 5n uic
+.control
+save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
++ v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) i(erep) v(xcore.sum) v(rep_sink) v(xcore.vcm)
++ v(xcore.dump) v(select_v)
+run
+set wr_singlescale
+set wr_vecnames
+set wr_onlyvecnames
+wrdata zero_long.txt clk xcore.up xcore.dn xcore.vint valid code0 code1 code2 code3 code4 code5 code6
++ code7 ovr i(viin) i(erep) xcore.sum rep_sink xcore.vcm xcore.dump select_v
+.endc
+.end

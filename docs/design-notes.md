@@ -11,9 +11,10 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   the unity-gain point.
 
 ## dump_buffer
-- A loop break at the out pin measured no loop gain, because the loop closes inside the cell. Its
-  margin was taken on a split-gate copy by Tian's method and cross-checked on the real netlist as
-  T = H/(1 - H). A loop bench of its own is still open (signoff/pending).
+- A loop break at the out pin measured no loop gain, because the loop closes inside the cell. The
+  loop bench (benches/dump_loop.spice) now reads the loop gain from the follower's response as
+  T = H/(1 - H); on a scratch copy with the feedback gate split out, Tian's method gave 86.0 degrees
+  where this gives 88.1 (tt, idle).
 - The first cut had +0.40 mV of systematic offset, because the pair's drains sat 0.35 V apart with
   L=4u. Pair L=8u and loads W=3u brought it to +0.15 mV.
 - The first margin was 61.6 degrees at 1 pF, with the zero too high (Rz 52 kohm). Rz is now 130 kohm.
@@ -32,6 +33,12 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   carries 2 to 3% more than 1/N of one in the model, so the 15-to-16 step was 0.57% against 1.02%.
   The trim is now a 1 uA stage of parallel identical units, followed by a 1/5 pMOS and a 4:1 nMOS
   output mirror.
+- The trim stage as planned (Iref = 50 nA (0.85 + 0.30 code/31), 88 fixed units) steps by 1/88 =
+  1.14% from code 0 to 1, over the 1.1% that the nearest-code budget allows. The stage now has 95
+  fixed units (largest step 1.05% at every corner, `signoff sim ... trim_range`, schematic) and 112
+  units in its diode, so that the code nearest 50 nA at 27 C is 6 at ff and 26 at ss before
+  mismatch, and lies within 3 to 28 in 90 mismatch samples. With mismatch the largest step reaches
+  1.11% in a few samples; the row judges the corners, as the plan states it.
 - An off sg13_lv_nmos trim switch leaks 2 to 4 nA at ff and 85 C, 4 to 8 LSB. The switches are
   sg13_hv_nmos (0.7 pA), which still turn on with 1.08 V on the gate at ss_cold.
 - The V-to-I loop had 21 degrees of margin with its crossover at 3.7 MHz. A 600 fF cap_cmim at the
@@ -73,3 +80,12 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - The zero bench's check that the sensor is off used 0.1 nA, below the 0.11 nA of sensor-node
   leakage and charge sharing seen at ss_cold. It now uses 1 nA, which still tells off from the 20 nA
   of priming.
+- Ten of the thirty zero-bench runs of the full sign-off gave no value: the measurement stopped with
+  'the run-down never passes' the common level. A zero-input conversion ends with a run-down of one
+  clock, which never reaches 2 LSB below the held level, so the pair has no common crossing. Such a
+  pair now leaves the fractional code unmeasured (None), with a test; the zero bench takes its net
+  charge from the held levels, which needs no crossing.
+- The gain bench's first channel run loaded no controller: d_cosim could not open
+  "$ROOT/build/cosim/controller_cosim.so", because $ROOT stood in an included file that the bench
+  had not read in, and ngspice ran on without it. benches/gain.py now reads the project's includes
+  into each deck, and fails on any d_cosim message that a binary failed to load.

@@ -8,14 +8,14 @@ it is not yet.
 |---|---|---|---|
 | R1 | a late comparator decision splits the counter and the state register | dn is the only flop that samples cmp; the counter counts dn-high clocks and the state machine follows dn (rtl/controller.sv) | convert bench at every corner; the controller bench with cmp inside the setup window is open (felsic_ion:spec:logic_bench) |
 | R2 | a fractional code that assumes a crossing of vcm | crossings at a common level 2 LSB below the lower held level, interpolated at the sampling edges (felsic_ion/conversion.py) | tests/test_conversion.py, with the trip 3 mV below vcm and a known answer |
-| R3 | vint creeps above the trip point at zero input | a designed pedestal: a cap_cmim of 1.95 fF precharged to avdd between conversions and shared onto sum in run-up (xschem/steering.sch); reset switch closed while idle; valid only after a run-down ended by a trip | zero bench, row zero_pedestal (0.1 to 0.5 LSB in every mismatch sample, with 0.5 pF on the sensor node); the 50-conversion run is open (zero_long_run) |
-| R4 | no analog-ready signal at power-up | bias drives ready through a level_down; the controller holds the reset switch closed and valid low until ready has been high for 80 clocks | startup bench (ready in the avdd dip); the whole-channel cases are open (startup_channel) |
+| R3 | vint creeps above the trip point at zero input | a designed pedestal: a cap_cmim of 1.95 fF precharged to avdd between conversions and shared onto sum in run-up (xschem/steering.sch); reset switch closed while idle; valid only after a run-down ended by a trip | zero bench, row zero_pedestal (0.1 to 0.5 LSB in every mismatch sample, with 0.5 pF on the sensor node); bench zero_long (priming, fifty zero-input conversions, one at 10%), run outside CI by `make zero-long`, record in runs/ (zero_long_run in signoff/pending says what is not run) |
+| R4 | no analog-ready signal at power-up | bias drives ready through a level_down; the controller holds the reset switch closed and valid low until ready has been high for 80 clocks | startup bench (bias start-up and ready through an avdd dip, every corner); power_up bench, rows power_up_late_avdd and power_up_dip (the whole channel with avdd 50 us after dvdd, then an avdd dip; first valid code within 1.5 LSB, tt) |
 | R5 | one conversion cannot meet ±1.5 LSB with quantisation, offset charge and replica error | the figure is the mean of two successive conversions; the replica's sink is held at sum by the bench | convert bench, which prints replica_minus_sum_mv |
-| R6 | trim range and step not budgeted against rppd's spread and mismatch | strong-inversion, long-L mirror and sink; trim stage of parallel identical units | reference's own runs (step at most 1.07% at every corner); the mismatch-sampled reference bench is open (reference_mismatch) |
+| R6 | trim range and step not budgeted against rppd's spread and mismatch | strong-inversion, long-L mirror and sink; trim stage of parallel identical units, 95 always on and 112 in the diode, so that the step is at most 1.05% and the code nearest 50 nA lies 6 and 26 at ff and ss | trim_range bench: rows reference_trim_code (code within 1 to 30 in 30 mismatch samples at each corner, 27 C), reference_trim_step (at most 1.1%) and reference_trim_monotonic |
 | R7 | loop and noise benches without a valid operating point | a 1e9 H DC path across Cint; vint within 50 mV of vcm is a row | ota_loop bench, row ota_loop_operating_point; pm_shift_deg shows the margin does not move with the DC path doubled |
 | R8 | no simulation-time budget | each channel run is one priming conversion plus the judged ones; tolerances set once (gear, reltol 1e-3, xtrtol 7) | README's table of CPU time per bench from the CI run |
 | R9 | the reference OTA may lack headroom at 0.5 V | pMOS input pair with its bulk on avdd, wide pass device | ref_loop bench prints headroom_v at every corner |
-| R10 | smaller findings | sg13g2_buf_1 in front of the core; OTA linear to 0.25 V; the comparator in the noise estimate; the sensor on its own supply in idd; make-before-break overlap counted | benches/channel.spice, idd bench; the dump buffer's loop row and the noise estimate are open (dump_buffer_loop, input_noise) |
+| R10 | smaller findings | sg13g2_buf_1 in front of the core; OTA linear to 0.25 V; the comparator in the noise estimate; the sensor on its own supply in idd; make-before-break overlap counted | benches/channel.spice, idd bench; dump_loop bench, row dump_phase_margin (at least 60 degrees with the steering cell and 0.5 pF on dump); noise bench, stretch row input_noise (an estimate from .noise) |
 
 ## Second review of the plan
 
