@@ -37,8 +37,7 @@ aselect_out [count1] [select_v] select_dac
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(s90_g) - v(s10_g))
 rgate gate_src gate 10k
 
-* steps of at most 5 ns: with the default of 20 ns some channel runs stopped at a clock edge
-.tran 20n 180u 0 5n uic
+.tran 20n 180u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) i(erep) v(xcore.sum) v(rep_sink) v(xcore.vcm)

@@ -20,8 +20,7 @@ rgate s50_g gate 10k
 * the clock lead from the tester buffer to the pin
 xw_clk_lead clk 0 cparasitic c=10f
 
-* steps of at most 5 ns: with the default of 20 ns some channel runs stopped at a clock edge
-.tran 20n 165u 0 5n uic
+.tran 20n 165u 0 20n uic
 .control
 run
 meas tran first when v(xcore.up)=0.6 rise=2

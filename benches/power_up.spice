@@ -5,8 +5,8 @@ felsic-ion power_up: avdd 50 us after dvdd and rst_n, then a 5 us avdd dip to 1.
 
 * SUPPLIES
 * dvdd and the sensor's supply come up over 2 us and rst_n is released at 3 us, while avdd stays at
-* zero until 50 us. The dip starts 11 us after the first valid code of the late start (141 us at tt).
-.param dip_start=152u
+* zero until 50 us. The dip starts 10 us after the first valid code of the late start (about 140 us at tt).
+.param dip_start=151u
 vdvdd dvdd 0 pwl(0 0 2u {dvdd})
 vsens sens 0 pwl(0 0 2u {vdd})
 vavdd avdd 0 pwl(0 0 50u 0 60u {vdd} {dip_start} {vdd} {dip_start + 1u} 1.5 {dip_start + 6u} 1.5
@@ -23,7 +23,7 @@ i10 s10_g 0 20n
 bgate gate_src 0 v=v(s10_g)
 rgate gate_src gate 10k
 
-.tran 20n 265u uic
+.tran 20n 265u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) i(erep) v(xcore.sum) v(rep_sink) v(xcore.vcm)

@@ -45,8 +45,7 @@ aon_out [sensor_on] [select_v] on_dac
 bgate gate_src 0 v=v(sens) + v(select_v)*(v(s10_g) - v(sens))
 rgate gate_src gate 10k
 
-* steps of at most 5 ns: with the default of 20 ns some channel runs stopped at a clock edge
-.tran 20n 1000u 0 5n uic
+.tran 20n 1000u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) i(erep) v(xcore.sum) v(rep_sink) v(xcore.vcm)

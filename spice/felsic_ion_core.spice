@@ -20,14 +20,8 @@ xref avdd avss dvdd vref trim0 trim1 trim2 trim3 trim4 isink ib_ref ref_gate ref
 * STEERING
 xsteer avdd avss iin isink sum dump vint up_hv dn_hv rst_hv pre_hvb steering
 
-* COMPARATOR CLOCK
-* Held high, the latch in precharge, while the reset switch is closed: vint then sits at vcm plus the
-* OTA's offset, and a latch clocked there passes its balance point slowly as vcm settles. rst changes
-* only while clk is high, so the OR never shortens a clock phase.
-xclk_gate clk_cmp clk rst dvdd dvss sg13g2_or2_1
-
 * LEVEL SHIFTERS
-xlu_clk dvdd avdd avss clk_cmp clk_hv clk_hvb level_up
+xlu_clk dvdd avdd avss clk clk_hv clk_hvb level_up
 xlu_up dvdd avdd avss up up_hv up_hvb level_up
 xlu_dn dvdd avdd avss dn dn_hv dn_hvb level_up
 xlu_rst dvdd avdd avss rst rst_hv rst_hvb level_up

@@ -62,7 +62,31 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   devices of L=0.4 to 0.5u switching across 3.3 V. Every hv device that switches across the full
   supply in the comparator, level_up, level_down and the steering logic now has L=1u (W doubled).
   The comparator deck and the convert bench at tt then run through. The zero bench at tt still
-  stopped once at 35 us, so part of the cause remains; it is open in signoff/pending.
+  stopped once at 35 us, so part of the cause remained.
+- The long zero-input run (bench zero_long) stopped at tt at 37.08 us, in reset, 9 ns after a falling
+  clock edge, with the comparator's latch nodes rising together within 16 mV: in reset vint sits at
+  vcm plus the OTA's offset, 0.17 mV here, and the latch passes its balance point as vcm settles.
+  The same deck with the kit's impact-ionisation switch off stopped at the same instant, so this stop
+  is not that current. Two changes were tried and then taken out again: the comparator's clock held
+  high while the reset switch is closed (an sg13g2_or2_1 of clk and rst in the core), and a largest
+  step of 5 ns in every channel bench. Each carried one stopping deck through, but in the full
+  sign-off run of that design channel runs still stopped (5 of the first 20 zero-bench samples, 2 of
+  the 6 drift runs, the power-up run), and the convert bench at tt, which ran through without them,
+  stopped at 174.20 us; with the OR gate and 20 ns steps it stopped at 248.2 us. Without both, as
+  before, the convert bench at tt ran through (+0.41 and +0.52 LSB), so the core and the benches are
+  back to that state. These were `signoff sim ... convert --corner tt` runs of scratch copies.
+- The stops fall in two places: 0.5 to 1.1 ns into a rising clock edge, as the kit buffer's output
+  clk crosses dvdd/2 where the cosimulated controller reads it, and 6 to 12 ns after a falling edge,
+  while the comparator's latch decides a small input. ngspice reports them as 'cause unrecorded' with
+  a step of 1e-20 s: no node fails its convergence test, so a device keeps Newton's iteration from
+  converging at any step. The same happens where nothing digital moves: with 1 fF from every node to
+  ground (ngspice's cshunt) the convert deck stopped at 1.29 us, while the two level_up latches flip
+  as avdd ramps. Another reltol, abstol, vntol, chgtol or XSPICE trtol carried that point through;
+  gmin, trap and itl4=100 did not move it by a picosecond. A stop is a fixed point of one trajectory,
+  and any change of a tolerance moves the trajectory, so no option was found that cures it rather
+  than moves it. A longer output delay of the d_cosim controller (1 ns in place of 100 ps) and
+  reltol=1e-4 did not cure it either. The rows whose runs stop are open in signoff/pending with this
+  reason.
 - The operating point of a channel run converged only through ngspice's transient fallback, which
   leaves latches in an arbitrary state. The channel benches now power up from zero over 2 us and start
   the transient without an operating point (uic), so every latch starts from a defined state.
