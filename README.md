@@ -27,39 +27,60 @@ The analog blocks run from a 3.0 to 3.6 V supply on sg13_hv devices, the control
 
 ## Results
 
-Every figure below is from the schematic (transistor-level netlists of the xschem leaves, no
-layout yet), from `signoff sim signoff/felsic_ion.toml BENCH --corner CORNER` runs of this release's
-benches and configuration, at the corner named. CI's `signoff run` repeats them.
+Every figure below comes from the schematic (transistor-level netlists of the xschem leaves, no
+layout yet), read from the `signoff run signoff/felsic_ion.toml` of a clean clone of commit 45c55c5,
+run by ../shared/ci-clean-clone as CI runs it; later commits change only the open-items list, comments and
+documents, so CI's runs repeat these figures.
 
 | row of the specification | limit | figure | corner | source |
 |---|---|---|---|---|
-| conversion: mean code of two conversions minus 64 Iin/Iref, at 10% and 90% | ±1.5 LSB | +0.14, +0.56 / +0.38, +0.54 / +0.24, +0.27 | tt / ss_cold / ff_hot | convert bench, schematic |
-| analog supply current, mean over a conversion at 50%, sensor excluded | ≤ 60 uA | 31.7 uA | tt | idd bench, schematic |
-| integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 93.0 / 103.0 / 84.1 | tt / ss_cold / ff_hot | ota_loop bench, schematic |
+| conversion: mean code of two conversions minus 64 Iin/Iref, at 10% and 90% | ±1.5 LSB | +0.41, +0.52 / +0.79, +0.15 / +0.06, +0.88 | tt / ss_cold / ff_hot | convert bench, schematic |
+| gain error, fractional codes at 10% and 90%, trim by a search of the reference alone | ±1.5% | -0.35 / -0.15 / run stopped | tt / ss_cold / ff_hot | gain bench, schematic; open |
+| gain drift from the 27 C trim, -40 C and 85 C | ±4% | -0.87, +1.19 / -0.86, +1.14 / run stopped, +1.28 | tt / ss_cold / ff_hot | drift bench, schematic; open |
+| zero code, zero input after zero input, 10 mismatch samples a corner | ≤ 2 LSB | 0 in the 25 runs that finish; 5 runs stopped | tt, ss_cold, ff_hot | zero bench, schematic; open |
+| net charge of a zero-input conversion (own row, design review R3) | 0.1 to 0.5 LSB | 0.23 to 0.41 (9 of 10 samples; one run stopped) | tt | zero bench, schematic; open |
+| analog supply current, mean over a conversion at 50%, sensor excluded | ≤ 60 uA | run stopped at 15.08 us | tt | idd bench, schematic; open |
+| integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 84.1 (ff_hot) to 103.0 (ss_cold) | all three | ota_loop bench, schematic |
+| vint from vcm at the loop bench's operating point (own row, R7) | ≤ 50 mV | 0.10 to 0.18 mV | all three | ota_loop bench, schematic |
 | reference loop phase margin | ≥ 45° | 68.9 / 70.0 / 67.0 | tt / ss_cold / ff_hot | ref_loop bench, schematic |
 | bias settled to 1% after a 10 us ramp | ≤ 20 us | 4.5 / 11.7 / 0.7 | tt / ss_cold / ff_hot | startup bench, schematic |
+| input-referred noise, an estimate from .noise (stretch) | ≤ 0.3 LSB rms | 0.092 to 0.099 | all three | noise bench, schematic |
+| dump buffer loop phase margin (own row, R10) | ≥ 60° | 88.1 / 98.0 / 78.8 | tt / ss_cold / ff_hot | dump_loop bench, schematic |
+| trim code nearest 50 nA, 30 mismatch samples a corner, 27 C (own row, R6) | 1 to 30 | 3 to 28 | all three | trim_range bench, schematic |
+| largest and smallest step of Iref from one trim code to the next (own rows, R6) | ≤ 1.1%, ≥ 0 | 1.05%, 0.80% | all three, nominal | trim_range bench, schematic |
+| first valid code after a late avdd, and after an avdd dip (own rows, R4) | ±1.5 LSB | run stopped at 74.08 us | tt | power_up bench, schematic; open |
 
-The convert run at tt read codes 25.5 and 228.5 (pair means) against 25.36 and 227.94 from the
-measured sensor currents (20.06 nA and 180.31 nA) and the replica's 50.63 nA. Its fractional codes
-lie 0.31 to 0.37 LSB above 64 Iin/Iref at both levels, which is the designed pedestal and the
-make-before-break overlap, an offset that cancels in the gain. Rows not listed here are open, each
-with its reason, in signoff/pending: the zero code and the pedestal (nominal zero runs read code 0
-at ss_cold and ff_hot, and a pedestal of 0.32 and 0.34 LSB; the nominal run at tt stopped with
-'timestep too small') are not met yet in every mismatch sample; gain, drift, the model,
-the logic bench and the flow come with later releases.
+The convert run at tt read codes 26.0 and 230.5 (pair means) against 25.59 and 229.98 from the
+measured sensor currents (20.06 nA and 180.31 nA) and the replica's 50.18 nA; its fractional codes lie
+0.31 to 0.37 LSB above 64 Iin/Iref at both levels, which is the designed pedestal and the
+make-before-break overlap, an offset that cancels in the gain.
+
+**Runs that stop.** Nine of the 44 channel runs of that sign-off run stopped with ngspice's
+'timestep too small': five zero-bench runs (mismatch sample 3 at all three corners, samples 7 and 8
+at ff_hot), the gain run at ff_hot, the drift run at ff_hot and -40 C, the idd run and the power-up
+run. Their rows are open in signoff/pending with the figures of the runs that finished. In the four
+stops rerun with ngspice's ngdebug (zero at ss_cold sample 3 and ff_hot sample 7, gain at ff_hot,
+drift at ff_hot and -40 C) the failing Newton iterations hold NaN, the first NaN node being the clock
+buffer's inner node, which the idd run's stop names too; with floating-point traps on, the kit's
+compiled PSP model takes square roots of negative numbers from the first time step on. Where the NaN
+comes from is not found; docs/design-notes.md has what was tried. The same benches ran through in
+earlier runs of nearly the same circuit (docs/design-notes.md), which is why the rows are listed as
+open, not as out of reach.
 
 ![convert bench at ss_cold](docs/convert_ss_cold.png)
 
-The plot (generated by benches/plot_convert.py from the `signoff sim ... convert --corner ss_cold`
-run, schematic) shows the priming conversion, two conversions at 10% and the first at 90%: vint falls
+The plot (generated by benches/plot_convert.py from the convert run at ss_cold of that sign-off run,
+schematic) shows the priming conversion, two conversions at 10% and the first at 90%: vint falls
 during run-up (up), climbs back at 3.9 mV a clock while dn is high, and holds just past the trip
 point, where the next run-up starts; valid pulses once per conversion after priming.
 
-CPU time of one run of each bench (single-threaded ngspice, wall time of the run on an otherwise
-shared 8-core machine): convert about 30 min, zero about 12 min, idd about 15 min, ota_loop 30 s,
-ref_loop 10 s, startup 20 s. A whole `signoff run` takes about 100 minutes on 8 cores, most of it the
-30 mismatch runs of the zero bench and the three convert runs, against the 30 minutes that CI aims
-at; the figures above come from `signoff sim` runs of the same benches and configuration.
+Wall time of each run in that sign-off run (single-threaded ngspice, 8 runs at a time on an 8-core
+machine, with up to three diagnostic runs beside them for part of the time, so a little above CPU
+time): convert 36 to 40 min a corner, zero 17 to 20 min a sample, gain and
+drift about 20 min a run (trim search and channel), power-up and idd stopped early, ota_loop,
+noise, ref_loop, startup, dump_loop and each trim-range sample under 20 s. The whole `signoff run`
+took 114 minutes, against the 30 minutes that CI aims at; most of it is the 30 zero-bench samples,
+the six drift runs and the three convert runs.
 
 ## Use
 

@@ -87,6 +87,19 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   than moves it. A longer output delay of the d_cosim controller (1 ns in place of 100 ps) and
   reltol=1e-4 did not cure it either. The rows whose runs stop are open in signoff/pending with this
   reason.
+- In the sign-off run of commit 45c55c5, nine of the 44 channel runs stopped this way. Four of them
+  were rerun from their own decks with ngspice's `set ngdebug` (zero at ss_cold sample 3, which stops
+  at 3.58 us, and at ff_hot sample 7; gain at ff_hot; drift at ff_hot and -40 C): in every one the
+  Newton iterations of the last step hold NaN, and ngspice names xbuf_clk.net1, the inner node of
+  the bench's clock buffer, as the first NaN node (the idd run's own message names the same node).
+  The clock buffer alone, driven by the same source at ff_hot for 400 us, ran through, so the NaN
+  arises elsewhere in the circuit and that node is only the first one ngspice checks. Run under gdb
+  with invalid-operation traps, ngspice stops first inside the kit's psp103.osdi, in a square root
+  of a negative number, already at the first time step; so the compiled PSP model makes NaN in its
+  normal work, and the stops are most likely such a NaN reaching a current or a derivative. At the
+  stop of zero ss_cold sample 3 the comparator's clock is falling and its latch nodes are pulled
+  10 mV below ground. The device that passes the NaN on is not found yet; the next step is to trap
+  only NaN results of the model's outputs, instance by instance.
 - The operating point of a channel run converged only through ngspice's transient fallback, which
   leaves latches in an arbitrary state. The channel benches now power up from zero over 2 us and start
   the transient without an operating point (uic), so every latch starts from a defined state.
