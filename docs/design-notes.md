@@ -100,6 +100,18 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   stop of zero ss_cold sample 3 the comparator's clock is falling and its latch nodes are pulled
   10 mV below ground. The device that passes the NaN on is not found yet; the next step is to trap
   only NaN results of the model's outputs, instance by instance.
+- Four of those stopping decks (zero at ss_cold sample 3 and ff_hot sample 7, gain at ff_hot, drift
+  at ff_hot and -40 C) were then rerun from their own decks, outside sign-off, with one change each:
+  with the bench's clock buffer replaced by the tester's source through 100 ohm, all four ran past
+  their stops (to 12, 75, 40 and 25 us); with the buffer kept and only the controller reading the
+  tester's clock, the gain run ran through and the drift run stopped at 23.70 us; with level_up's
+  input device driven from an inner inverter instead of the pin, three ran through and the drift run
+  stopped at 12.33 us; with psp103.va recompiled by the installed OpenVAF (the same waveforms to
+  1e-10 V) the zero run ran through, the gain run stopped at 32.83 us and the drift run at 16.08 us.
+  So the NaN arises at the kit's sg13g2_buf_1 that drives clk inside the whole channel (alone, on an
+  inverter and 10 fF, it ran 4 ms at ss_cold and ff_hot without a stop), not in the controller's
+  bridge. The channel benches are unchanged; finding which of its devices passes the NaN on, and a
+  clock input that does not, comes next.
 - The operating point of a channel run converged only through ngspice's transient fallback, which
   leaves latches in an arbitrary state. The channel benches now power up from zero over 2 us and start
   the transient without an operating point (uic), so every latch starts from a defined state.
