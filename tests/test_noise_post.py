@@ -1,14 +1,11 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("noise_post", ROOT / "benches" / "noise_post.py")
-noise_post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(noise_post)
+import bench_module
+
+noise_post = bench_module.load("noise_post")
 
 FREQUENCY = np.geomspace(1, 1e9, 181)
 

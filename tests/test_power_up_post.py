@@ -1,15 +1,12 @@
-import importlib.util
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+import bench_module
+
 from felsic_ion.waveform import WaveformError
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("power_up_post", ROOT / "benches" / "power_up_post.py")
-power_up_post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(power_up_post)
+power_up_post = bench_module.load("power_up_post")
 
 TIME = np.linspace(0, 100e-6, 10001)
 
