@@ -3,13 +3,15 @@
 CELLS := integrator_ota comparator bias dump_buffer reference steering level_up level_down
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/controller_cosim.so
 RTL := rtl/controller.sv rtl/controller_cosim.v
 
-.PHONY: all netlists cosim test convert zero-long clean
+.PHONY: all netlists layouts cosim test convert zero-long clean
 .NOTPARALLEL:
 
-all: netlists cosim
+all: netlists layouts cosim
 
 netlists: $(NETLISTS)
 
@@ -19,6 +21,14 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Each layout script runs in build/layout and writes CELL.gds there
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -f $@ || { tail -n 20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
 cosim: $(COSIM)
 
