@@ -1,6 +1,6 @@
 # felsic-ion build: leaf netlists from xschem, the controller's cosimulation library, tests
 
-CELLS := integrator_ota comparator bias dump_buffer reference steering level_up level_down
+CELLS := integrator_ota comparator bias dump_buffer reference steering level_up level_down dvdd_detect
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
@@ -37,7 +37,9 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen ../../rtl/controller_cosim.v ../../rtl/controller.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen built no $@"; exit 1; }
 
+# Installs what the project imports (requirements.txt) for this user, then runs the tests
 test:
+	python3 -m pip install -q --disable-pip-version-check --user -r requirements.txt
 	python3 -m pytest -q tests
 
 convert: all

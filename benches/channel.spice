@@ -3,9 +3,11 @@
 * sens, the parameter trim_code and the node gate.
 
 * CLOCK AND LOGIC INPUTS
-* 4 MHz with 2 ns edges from the tester, then a kit buffer on dvdd
+* 4 MHz with 2 ns edges from the tester through 100 ohm into the clk pin, which the core loads with
+* the clock gate, the controller's root clock buffer and 20 fF of wire. A kit buffer here had its
+* inner node go NaN at clock edges in runs that stopped (doc/design-notes.md).
 vclk clk_src 0 pulse(0 {dvdd} 0.2u 2n 2n 123n 250n)
-xbuf_clk clk clk_src dvdd 0 sg13g2_buf_1
+rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 3u 0 3.002u {dvdd})
 xbuf_rst rst_n rst_src dvdd 0 sg13g2_buf_1
 xbuf_run run dvdd dvdd 0 sg13g2_buf_1

@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from felsic_ion.channel import read_channel, judged_conversions  # noqa: E402
+from felsic_ion import conversion  # noqa: E402
+from felsic_ion.channel import PERIOD, judged_conversions, read_channel  # noqa: E402
 
 
 def main():
@@ -35,6 +36,16 @@ def main():
     print(f"sum_v = {found[0].sum_volts:.4f}")
     print(f"replica_minus_sum_mv = {max(abs(record.replica_offset) for record in found) * 1e3:.3f}")
     print(f"dump_minus_sum_mv = {found[0].dump_offset * 1e3:.3f}")
+
+    # Kickback (design review V8, W5): the largest step of vcm at a decision edge during the 90%
+    # run-downs, where vcm is the comparator's trip reference
+    high = [one for one in conversion.fractional_codes(table, dvdd / 2, PERIOD)
+            if one.rundown_end is not None
+            and conversion.mean_over(table, "select", one.runup_start, one.runup_end) > 0.5]
+    if not high:
+        sys.exit("convert: no run-down at 90% of full scale for the kickback")
+    step = max(conversion.kickback(table, dvdd / 2, one.rundown_start, one.rundown_end) for one in high)
+    print(f"vcm_kickback_mv = {step * 1e3:.4f}")
 
 
 if __name__ == "__main__":

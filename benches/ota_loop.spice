@@ -1,12 +1,15 @@
 felsic-ion ota_loop: integrator loop gain by Tian's method, broken at the OTA output
 .include $ROOT/benches/isfet.spice
-.param vcm_v=1.5 ib_v=1u
 
 * SUPPLY AND BIAS
-vdd avdd 0 {vdd}
-vcm vcm 0 {vcm_v}
-ibias ib 0 {ib_v}
-icmp_bias ib_cmp 0 1u
+* The bias block at the corner biases the OTA and the comparator and gives vcm; the dump buffer's and
+* the reference's bias outputs go into diode-connected pMOS as their blocks' inputs. The supply ramps
+* over 10 us for the transient that gives the idle current; its dc value serves the operating points.
+vdd avdd 0 dc {vdd} pwl(0 0 10u {vdd})
+xbias avdd 0 vcm ready ib ib_cmp ib_dump ib_ref bias
+xload_dump ib_dump ib_dump avdd avdd sg13_hv_pmos w=2u l=4u ng=1 m=1
+xload_ref ib_ref ib_ref avdd avdd sg13_hv_pmos w=2u l=4u ng=1 m=1
+xw_vcm vcm 0 cparasitic c=60f
 
 * AMPLIFIER
 xota avdd 0 vcm sum ota_out ib integrator_ota
@@ -28,9 +31,11 @@ xw_sum sum 0 cparasitic c=30f
 xw_vint vint 0 cparasitic c=40f
 xw_iin iin 0 cparasitic c=20f
 xw_isink isink 0 cparasitic c=20f
-vup up 0 0
-vdn dn 0 0
-vpreb preb 0 0
+* steering controls at avdd levels, set for each state below (pre is low in every one of them, so
+* preb is high)
+vup up 0 dc 0
+vdn dn 0 dc 0
+vpreb preb 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * STATE CURRENT AT SUM
 * 180 nA in run-up (90% of full scale), 57.5 nA out of sum in run-down, none when idle or in reset
@@ -48,6 +53,11 @@ vrst rst 0 dc 0
 
 * The loop holds vint at vcm; the nodeset starts Newton there.
 .nodeset v(vint)=1.5 v(sum)=1.5 v(ota_out)=1.5 v(path_mid)=1.5
+* The bias block's beta multiplier has a zero-current solution as well, which the reset state's
+* operating point found without these starting values (vcm at 0.21 V); vcm_dev_mv below fails the
+* bench should an operating point leave the bias off.
+.nodeset v(vcm)=1.5 v(xbias.bias_n)=0.6 v(xbias.multiplier_gate)=0.6 v(xbias.bias_p)={vdd-0.96}
++ v(ib)={vdd-0.92}
 * Nodes that only hold charge in operation (latch and gate stacks) get 1e12 ohm so that the
 * operating point has one solution; 1.5 pA at sum against the 57.5 nA of run-down.
 .option rshunt=1e12
@@ -62,9 +72,9 @@ let pm_state = vector(8)
 let ugf_state = vector(8)
 let vop_state = vector(8)
 let a0_state = vector(4)
-let idd_state = vector(4)
+let vcm_state = vector(4)
 let avdd_level = @vdd[dc]
-let vcm_level = @vcm[dc]
+
 
 * second pass doubles the DC path
 let pass = 0
@@ -79,15 +89,23 @@ repeat 2
     let slot = 4 * pass + k
     let isensor_dc = isum_state[k]
     alter isensor dc = $&isensor_dc
+    * up in run-up, dn in run-down, rst in reset, none of them when idle
+    alter vup dc = 0
+    alter vdn dc = 0
+    alter vrst dc = 0
+    if k = 0
+      alter vup dc = $&avdd_level
+    end
+    if k = 1
+      alter vdn dc = $&avdd_level
+    end
     if k = 3
       alter vrst dc = $&avdd_level
-    else
-      alter vrst dc = 0
     end
     op
-    let vop_state[slot] = v(vint)
+    let vop_state[slot] = v(vint) - v(vcm)
     if pass = 0
-      let idd_state[k] = -i(vdd)
+      let vcm_state[k] = v(vcm)
     end
     alter @vinj[acmag] = 1
     alter @iinj[acmag] = 0
@@ -123,7 +141,8 @@ let pm_reset = pm_state[3]
 let ugf_runup = ugf_state[0]
 let ugf_reset = ugf_state[3]
 let a0_db = a0_state[2]
-let idd_idle = idd_state[2]
+let vcm_op = vcm_state[2]
+echo vcm_op = $&vcm_op
 echo pm_runup = $&pm_runup
 echo pm_rundown = $&pm_rundown
 echo pm_idle = $&pm_idle
@@ -131,7 +150,6 @@ echo pm_reset = $&pm_reset
 echo ugf_runup = $&ugf_runup
 echo ugf_reset = $&ugf_reset
 echo a0_db = $&a0_db
-echo idd_idle = $&idd_idle
 
 * DC PATH DOUBLED
 let pm_shift = 0
@@ -160,15 +178,33 @@ let vint_op = vop_state[worst]
 let vint_offset_mv = 0
 let k = 0
 repeat 4
-  let offset = abs(vop_state[k] - vcm_level) * 1e3
+  let offset = abs(vop_state[k]) * 1e3
   if offset > vint_offset_mv
     let vint_offset_mv = offset
   end
   let k = k + 1
 end
 echo vint_offset_mv = $&vint_offset_mv
+let vcm_dev_mv = 0
+let k = 0
+repeat 4
+  let dev = abs(vcm_state[k] - 1.5) * 1e3
+  if dev > vcm_dev_mv
+    let vcm_dev_mv = dev
+  end
+  let k = k + 1
+end
+echo vcm_dev_mv = $&vcm_dev_mv
 echo pm_deg = $&pm_deg
 echo ugf_hz = $&ugf_hz
-echo vint_op = $&vint_op
+echo vint_minus_vcm_v = $&vint_op
+* IDLE CURRENT from a transient: the supply ramps from zero in the idle state, so that every latch and
+* the bias start from a defined state; mean over the last 5 us
+tran 20n 40u 0 20n uic
+meas tran idd_idle_tran avg i(vdd) from=35u to=40u
+meas tran vcm_tran avg v(vcm) from=35u to=40u
+let idd_idle = -idd_idle_tran
+echo idd_idle = $&idd_idle
+echo vcm_tran = $&vcm_tran
 .endc
 .end

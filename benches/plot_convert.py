@@ -1,4 +1,4 @@
-"""Writes docs/convert_ss_cold.png from a convert run's table: vint and vcm, up and dn, valid."""
+"""Writes doc/convert_ss_cold.png from a convert run's table: vint and vcm, up and dn, valid."""
 
 import sys
 from pathlib import Path

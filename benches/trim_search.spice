@@ -1,6 +1,7 @@
 felsic-ion trim search: the reference alone at every trim code
 * Iref of the reference alone for each of the 32 codes, printed as "trim_search CODE AMPERES"
-* lines; felsic_ion.trim reads them and takes the code nearest 50 nA. Bench trim_range runs it with
+* lines, and the current of a copy of its resistor at 0.5 V as "trim_resistor AMPERES";
+* felsic_ion.trim reads them and takes the code nearest 50 nA. Bench trim_range runs it with
 * mismatch at each process corner (27 C); benches/gain.py runs it at 27 C as the stand-in for the
 * trim tool until that exists.
 
@@ -21,7 +22,14 @@ iib ib 0 1u
 * the sink held at vcm, where the integrator holds sum, through an ammeter
 vsink isink 0 1.5
 
+* a copy of the reference's resistor at the ideal 0.5 V: I_R, from which the ideal I0 follows
+vrcopy rcopy 0 0.5
+xrcopy rcopy 0 0 rppd w=5e-07 l=9.663e-05 m=1 b=9
+
 .control
+op
+let ir = -i(vrcopy)
+echo "trim_resistor $&ir"
 let logic_high = @vdvdd[dc]
 let code = 0
 repeat 32

@@ -164,3 +164,26 @@ def valid_codes(table, threshold):
         ovr = bool(np.interp(middle, time, table["ovr"]) > threshold) if "ovr" in table else False
         found.append((middle, code, ovr))
     return found
+
+
+def kickback(table, threshold, start, end, before=5e-9, after=50e-9):
+    """Largest step of vcm at the comparator's decision (falling) clock edges between start and end.
+
+    For each falling edge, the largest |vcm(t) - vcm(edge - before)| for t from the edge to
+    edge + after, in volts; the largest over all those edges is returned.
+    """
+    if "vcm" not in table:
+        raise WaveformError("no vcm column for the kickback")
+    time, vcm = table["time"], table["vcm"]
+    edges = clock_edges(table, threshold, False)
+    edges = edges[(edges >= start) & (edges <= end)]
+    if not len(edges):
+        raise WaveformError(f"no falling clock edge between {start:.4g} and {end:.4g} s")
+    largest = 0.0
+    for edge in edges:
+        level = np.interp(edge - before, time, vcm)
+        inside = (time >= edge) & (time <= edge + after)
+        if not np.any(inside):
+            raise WaveformError(f"no time point within {after:.3g} s after the edge at {edge:.4g} s")
+        largest = max(largest, float(np.max(np.abs(vcm[inside] - level))))
+    return largest

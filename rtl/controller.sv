@@ -13,6 +13,7 @@ module controller #(
   output logic       dn,     // reference on sum
   output logic       rst,    // switch across Cint closed
   output logic       pre,    // pedestal capacitor on avdd
+  output logic       cmp_en, // comparator clock enable, for the clock gate (sg13g2_lgcp_1)
   output logic [7:0] code,
   output logic       valid,  // one clock per completed conversion
   output logic       ovr
@@ -77,6 +78,17 @@ module controller #(
     if (!reset_n)     dn <= 1'b0;
     else if (!enable) dn <= 1'b0;
     else              dn <= !cmp && (runup_last || (state == RUNDOWN && dn && count < 9'(MAX_RUNDOWN - 1)));
+
+  // COMPARATOR CLOCK ENABLE
+  // The clock gate latches cmp_en while clk is low and passes the clock pulse of clock m only if
+  // cmp_en is high at the end of clock m-1; this flop sets it at the start of clock m-1 from the
+  // state of clock m-2, so it is decoded two clocks ahead and never from cmp. Pulses fall in the
+  // last run-up clock (runup_count 63, decoded at 61) and in every run-down clock, plus two after
+  // the trip, which the dn flop ignores.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) cmp_en <= 1'b0;
+    else          cmp_en <= enable && ((state == RUNUP && runup_count >= 6'(RUNUP_CLOCKS - 3)) ||
+                                       (state == RUNDOWN && dn));
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin

@@ -20,18 +20,24 @@ xref avdd avss dvdd vref trim0 trim1 trim2 trim3 trim4 isink ib_ref ref_gate ref
 * STEERING
 xsteer avdd avss iin isink sum dump vint up_hv dn_hv rst_hv pre_hvb steering
 
-* LEVEL SHIFTERS
-xlu_clk dvdd avdd avss clk clk_hv clk_hvb level_up
-xlu_up dvdd avdd avss up up_hv up_hvb level_up
-xlu_dn dvdd avdd avss dn dn_hv dn_hvb level_up
-xlu_rst dvdd avdd avss rst rst_hv rst_hvb level_up
-xlu_pre dvdd avdd avss pre pre_hv pre_hvb level_up
+* COMPARATOR CLOCK GATE: the kit's latch-based gate passes the clock pulse of clock m only if cmp_en
+* was high at the end of clock m-1, so the comparator and its level_up switch only in the clocks whose
+* decision the controller reads; between them the comparator holds its last decision statically
+xcg clk_cmp clk cmp_en dvdd dvss sg13g2_lgcp_1
+
+* LEVEL SHIFTERS, held low by one shared dvdd-present detector while dvdd is absent
+xdet dvdd avdd avss nodvdd dvdd_detect
+xlu_clk dvdd avdd avss clk_cmp clk_hv clk_hvb nodvdd level_up
+xlu_up dvdd avdd avss up up_hv up_hvb nodvdd level_up
+xlu_dn dvdd avdd avss dn dn_hv dn_hvb nodvdd level_up
+xlu_rst dvdd avdd avss rst rst_hv rst_hvb nodvdd level_up
+xlu_pre dvdd avdd avss pre pre_hv pre_hvb nodvdd level_up
 xld_cmp avdd dvdd avss cmp_hv cmp level_down
 xld_ready avdd dvdd avss ready_hv ready level_down
 
 * CONTROLLER
 xctl dvdd dvss clk rst_n run cmp ready up dn rst pre code0 code1 code2 code3 code4 code5 code6 code7
-+ valid ovr controller
++ valid ovr cmp_en controller
 
 * WIRE LOADS
 * Estimated from a floorplan of about 150 um x 120 um at 0.1 fF/um of Metal2 to substrate, with
@@ -48,4 +54,11 @@ xw_up up_hv avss cparasitic c=20f
 xw_dn dn_hv avss cparasitic c=20f
 xw_rst rst_hv avss cparasitic c=15f
 xw_pre pre_hvb avss cparasitic c=10f
+xw_nodvdd nodvdd avss cparasitic c=30f
+* dvdd side, level_down to the controller's first gates (their inputs are in the controller's netlist)
+xw_clk_lv clk avss cparasitic c=20f
+xw_cmp_lv cmp avss cparasitic c=10f
+xw_ready_lv ready avss cparasitic c=10f
+xw_cmp_en cmp_en avss cparasitic c=5f
+xw_clk_cmp clk_cmp avss cparasitic c=5f
 .ends felsic_ion_core

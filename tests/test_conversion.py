@@ -102,3 +102,35 @@ def test_read_table_refuses_missing_file_and_column(tmp_path):
     path.write_text("time v(a)\n0 1\n1e-9 1\n2e-9 2\n")
     with pytest.raises(WaveformError):
         read_table(path, ["v(b)"])
+
+
+def _kick_table(steps):
+    """A 4 MHz clock and vcm at 1.5 V with a step of steps[k] volts for 20 ns after falling edge k."""
+    time = np.arange(0, 2e-6, 1e-9)
+    clk = np.where((time % 250e-9) < 125e-9, 1.2, 0.0)
+    vcm = np.full_like(time, 1.5)
+    for k, size in enumerate(steps):
+        edge = k * 250e-9 + 125e-9
+        vcm[(time > edge) & (time < edge + 20e-9)] += size
+    return {"time": time, "clk": clk, "vcm": vcm}
+
+
+@pytest.mark.parametrize("steps", [[0.5e-3, -1.2e-3, 0.3e-3], [0.3e-3, 0.5e-3, -1.2e-3]])
+def test_kickback_takes_the_largest_step_in_either_order(steps):
+    table = _kick_table(steps + [0, 0, 0, 0, 0])
+    assert conversion.kickback(table, 0.6, 0, 2e-6) == pytest.approx(1.2e-3, rel=1e-6)
+
+
+def test_kickback_leaves_out_edges_outside_the_run_down_and_slow_drift():
+    table = _kick_table([5e-3, 0.4e-3, 0, 0, 0, 0, 0])
+    assert conversion.kickback(table, 0.6, 300e-9, 2e-6) == pytest.approx(0.4e-3, rel=1e-6)
+    table["vcm"][table["time"] > 1.45e-6] += 2e-3        # a step 75 ns after an edge, outside its window
+    assert conversion.kickback(table, 0.6, 300e-9, 2e-6) == pytest.approx(0.4e-3, rel=1e-6)
+
+
+def test_kickback_fails_without_vcm_or_edges():
+    table = _kick_table([1e-3])
+    with pytest.raises(WaveformError):
+        conversion.kickback({k: v for k, v in table.items() if k != "vcm"}, 0.6, 0, 2e-6)
+    with pytest.raises(WaveformError):
+        conversion.kickback(table, 0.6, 130e-9, 200e-9)

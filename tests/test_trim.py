@@ -1,6 +1,6 @@
 import pytest
 
-from felsic_ion.trim import nearest_code, read_search, steps
+from felsic_ion.trim import nearest_code, read_resistor, read_search, span_figures, steps
 from felsic_ion.waveform import WaveformError
 
 
@@ -55,3 +55,51 @@ def test_read_search_refuses_a_damaged_log(damage):
         lines[4] = "trim_search 4 -4.6E-08"
     with pytest.raises(WaveformError):
         read_search("\n".join(lines))
+
+
+def _designed(i_r=1e-6, units=88, diode=104):
+    """Iref of the reference as designed: I_R (units + code)/(diode x 20)."""
+    return {code: i_r * (units + code) / (diode * 20) for code in range(32)}
+
+
+def test_span_figures_known_answer():
+    figures = span_figures(_designed(), 1e-6)
+    assert figures["i0_na"] == pytest.approx(49.7596, abs=1e-3)      # 1 uA x 103.5/2080
+    assert figures["code0_pct"] == pytest.approx(-14.976, abs=1e-3)  # 88/103.5 - 1
+    assert figures["code31_pct"] == pytest.approx(14.976, abs=1e-3)  # 119/103.5 - 1
+    assert figures["step_max_i0_pct"] == pytest.approx(0.9662, abs=1e-3)
+    assert figures["step_max_target_pct"] == pytest.approx(0.9615, abs=1e-3)
+    assert figures["step_min_pct"] == pytest.approx(100 / 118, abs=1e-3)
+    assert figures["i0_error_pct"] == pytest.approx(0, abs=1e-9)
+    # a sink 2% high, or the resistor's current given wrong by a factor of 2, shows in i0_error_pct
+    high = {code: value * 1.02 for code, value in _designed().items()}
+    assert span_figures(high, 1e-6)["i0_error_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert span_figures(_designed(), 2e-6)["i0_error_pct"] == pytest.approx(-50.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("wide", [2, 28])
+def test_span_figures_find_the_largest_step_wherever_it_lies(wide):
+    currents = _designed()
+    for code in range(wide + 1, 32):
+        currents[code] += 0.5e-9                  # one step 0.5 nA wider than the rest
+    figures = span_figures(currents, 1e-6)
+    assert figures["step_max_target_pct"] == pytest.approx((0.48077 + 0.5) / 50 * 100, abs=1e-3)
+
+
+def test_span_figures_give_a_falling_step_as_negative():
+    currents = _designed()
+    currents[20], currents[21] = currents[21], currents[20]
+    assert span_figures(currents, 1e-6)["step_min_pct"] < 0
+
+
+@pytest.mark.parametrize("line", ["", "trim_resistor 1.0x-06\n", "trim_resistor -1e-6\n",
+                                  "trim_resistor 1e-6\ntrim_resistor 1e-6\n"])
+def test_read_resistor_refuses_a_missing_garbled_or_repeated_line(line):
+    with pytest.raises(WaveformError):
+        read_resistor("ngspice chatter\n" + line)
+
+
+def test_read_resistor_reads_its_line_beside_the_search():
+    text = "trim_resistor 1.0123E-06\n" + _log(_currents())
+    assert read_resistor(text) == pytest.approx(1.0123e-6)
+    assert len(read_search(text)) == 32

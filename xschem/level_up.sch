@@ -10,6 +10,7 @@ C {iopin.sym} -1500 -360 0 0 {name=p3 lab=avss}
 C {ipin.sym} -1500 -340 0 0 {name=p4 lab=in}
 C {opin.sym} -1500 -320 0 0 {name=p5 lab=out}
 C {opin.sym} -1500 -300 0 0 {name=p6 lab=outb}
+C {ipin.sym} -1500 -280 0 0 {name=p7 lab=nodvdd}
 T {input inverter on dvdd} -1600 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -100 0 0 {name=M1 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1480 -130 0 1 {name=l1 lab=dvdd}
@@ -58,73 +59,13 @@ C {lab_pin.sym} 980 150 0 0 {name=l30 lab=left}
 C {lab_pin.sym} 1020 180 0 1 {name=l31 lab=avss}
 C {lab_pin.sym} 1020 150 0 1 {name=l32 lab=avss}
 T {default low without dvdd} 2000 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {forced low without dvdd} 2000 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l33 lab=right}
-C {lab_pin.sym} 1980 -200 0 0 {name=l34 lab=right}
-C {lab_pin.sym} 2020 -170 0 1 {name=l35 lab=blocking}
+C {lab_pin.sym} 1980 -200 0 0 {name=l34 lab=nodvdd}
+C {lab_pin.sym} 2020 -170 0 1 {name=l35 lab=avss}
 C {lab_pin.sym} 2020 -200 0 1 {name=l36 lab=avss}
-T {diode: no path from dvdd into a low right} 2070 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=M10 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -80 0 1 {name=l37 lab=blocking}
-C {lab_pin.sym} 1980 -50 0 0 {name=l38 lab=tap}
-C {lab_pin.sym} 2020 -20 0 1 {name=l39 lab=dvdd}
-C {lab_pin.sym} 2020 -50 0 1 {name=l40 lab=avss}
-T {gate at avdd/3: on only while dvdd is near 0} 2070 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -400 0 0 {name=M11 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3270 -430 0 1 {name=l41 lab=avdd}
-C {lab_pin.sym} 3230 -400 0 0 {name=l42 lab=stack1}
-C {lab_pin.sym} 3270 -370 0 1 {name=l43 lab=stack1}
-C {lab_pin.sym} 3270 -400 0 1 {name=l44 lab=avdd}
-T {nine equal diodes: leakage-level current, tap at avdd/3} 3320 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -300 0 0 {name=M12 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3270 -330 0 1 {name=l45 lab=stack1}
-C {lab_pin.sym} 3230 -300 0 0 {name=l46 lab=stack2}
-C {lab_pin.sym} 3270 -270 0 1 {name=l47 lab=stack2}
-C {lab_pin.sym} 3270 -300 0 1 {name=l48 lab=stack1}
-T {bulk on source} 3320 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -200 0 0 {name=M13 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3270 -230 0 1 {name=l49 lab=stack2}
-C {lab_pin.sym} 3230 -200 0 0 {name=l50 lab=stack3}
-C {lab_pin.sym} 3270 -170 0 1 {name=l51 lab=stack3}
-C {lab_pin.sym} 3270 -200 0 1 {name=l52 lab=stack2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -100 0 0 {name=M14 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3270 -130 0 1 {name=l53 lab=stack3}
-C {lab_pin.sym} 3230 -100 0 0 {name=l54 lab=stack4}
-C {lab_pin.sym} 3270 -70 0 1 {name=l55 lab=stack4}
-C {lab_pin.sym} 3270 -100 0 1 {name=l56 lab=stack3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3250 0 0 0 {name=M15 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3270 -30 0 1 {name=l57 lab=stack4}
-C {lab_pin.sym} 3230 0 0 0 {name=l58 lab=stack5}
-C {lab_pin.sym} 3270 30 0 1 {name=l59 lab=stack5}
-C {lab_pin.sym} 3270 0 0 1 {name=l60 lab=stack4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3250 100 0 0 {name=M16 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3270 70 0 1 {name=l61 lab=stack5}
-C {lab_pin.sym} 3230 100 0 0 {name=l62 lab=tap}
-C {lab_pin.sym} 3270 130 0 1 {name=l63 lab=tap}
-C {lab_pin.sym} 3270 100 0 1 {name=l64 lab=stack5}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3250 200 0 0 {name=M17 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3270 170 0 1 {name=l65 lab=tap}
-C {lab_pin.sym} 3230 200 0 0 {name=l66 lab=stack6}
-C {lab_pin.sym} 3270 230 0 1 {name=l67 lab=stack6}
-C {lab_pin.sym} 3270 200 0 1 {name=l68 lab=tap}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3250 300 0 0 {name=M18 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3270 270 0 1 {name=l69 lab=stack6}
-C {lab_pin.sym} 3230 300 0 0 {name=l70 lab=stack7}
-C {lab_pin.sym} 3270 330 0 1 {name=l71 lab=stack7}
-C {lab_pin.sym} 3270 300 0 1 {name=l72 lab=stack6}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3250 400 0 0 {name=M19 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3270 370 0 1 {name=l73 lab=stack7}
-C {lab_pin.sym} 3230 400 0 0 {name=l74 lab=avss}
-C {lab_pin.sym} 3270 430 0 1 {name=l75 lab=avss}
-C {lab_pin.sym} 3270 400 0 1 {name=l76 lab=stack7}
-C {sg13g2_pr/cap_cmim.sym} 4000 -300 0 0 {name=C1 model=cap_cmim w=5.8u l=5.8u spiceprefix=X m=1}
-C {lab_pin.sym} 4000 -330 0 1 {name=l77 lab=avdd}
-C {lab_pin.sym} 4000 -270 0 1 {name=l78 lab=tap}
-T {50 fF: tap at avdd/3 during ramps} 4040 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 -100 0 0 {name=C2 model=cap_cmim w=8.2u l=8.2u spiceprefix=X m=1}
-C {lab_pin.sym} 4000 -130 0 1 {name=l79 lab=tap}
-C {lab_pin.sym} 4000 -70 0 1 {name=l80 lab=avss}
-T {100 fF} 4040 -110 0 0 0.2 0.2 {}
+T {gate from the shared dvdd_detect: holds right low (out low) while dvdd is absent; 1u/1u outruns the 0.3u/2u pull-up} 2070 -210 0 0 0.2 0.2 {}
 T {output inverters} -100 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M20 l=1u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l81 lab=avdd}

@@ -94,31 +94,31 @@ C {lab_pin.sym} 470 80 0 1 {name=l56 lab=trim_gate}
 C {lab_pin.sym} 430 50 0 0 {name=l57 lab=mirror_gate}
 C {lab_pin.sym} 470 20 0 1 {name=l58 lab=avdd}
 C {lab_pin.sym} 470 50 0 1 {name=l59 lab=avdd}
-T {trim stage: identical 0.5u/80u units, 112 in the diode, 95 always on} 450 150 0 0 0.2 0.2 {}
+T {trim stage: identical 0.5u/80u units, 104 in the diode, 88 always on, 31 switched} 450 150 0 0 0.2 0.2 {}
 T {stacked or length-scaled units mis-scale by 2% in the model} 450 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 250 0 0 {name=Mtrim_reference_cascode l=4u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 220 0 1 {name=l60 lab=trim_gate}
 C {lab_pin.sym} 430 250 0 0 {name=l61 lab=cascode_bias}
 C {lab_pin.sym} 470 280 0 1 {name=l62 lab=trim_drain}
 C {lab_pin.sym} 470 250 0 1 {name=l63 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 380 0 0 {name=Mtrim_reference l=80u w=56u ng=112 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 380 0 0 {name=Mtrim_reference l=80u w=52u ng=104 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 350 0 1 {name=l64 lab=trim_drain}
 C {lab_pin.sym} 430 380 0 0 {name=l65 lab=trim_gate}
 C {lab_pin.sym} 470 410 0 1 {name=l66 lab=avss}
 C {lab_pin.sym} 470 380 0 1 {name=l67 lab=avss}
-T {112 units: 8.9 nA each; codes 6 and 25 at ff and ss, 4 codes from each end for mismatch} 520 370 0 0 0.2 0.2 {}
+T {104 units: I0 = 103.5/104 of 50 nA at the diode's current; a unit is I0/103.5} 520 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 250 0 0 {name=Mtrim_cascode l=4u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 220 0 1 {name=l68 lab=trim_out}
 C {lab_pin.sym} 730 250 0 0 {name=l69 lab=cascode_bias}
 C {lab_pin.sym} 770 280 0 1 {name=l70 lab=trim_top}
 C {lab_pin.sym} 770 250 0 1 {name=l71 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 380 0 0 {name=Munits_fixed l=80u w=47.5u ng=95 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 380 0 0 {name=Munits_fixed l=80u w=44u ng=88 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 350 0 1 {name=l72 lab=trim_top}
 C {lab_pin.sym} 730 380 0 0 {name=l73 lab=trim_gate}
 C {lab_pin.sym} 770 410 0 1 {name=l74 lab=switch_fixed}
 C {lab_pin.sym} 770 380 0 1 {name=l75 lab=avss}
-T {95 units: code 0 at 0.864, a step of 1/95 = 1.05% there, under 1.1%} 820 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 500 0 0 {name=Mswitch_fixed l=0.5u w=190u ng=95 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {88 units: Iref = I0 (88 + code)/103.5, code 0 at -14.98%, code 31 at +14.98%, each step 0.966% of I0} 820 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 500 0 0 {name=Mswitch_fixed l=0.5u w=176u ng=88 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 470 0 1 {name=l76 lab=switch_fixed}
 C {lab_pin.sym} 730 500 0 0 {name=l77 lab=dvdd}
 C {lab_pin.sym} 770 530 0 1 {name=l78 lab=avss}
