@@ -43,7 +43,8 @@ aselect_out [select] [select_v] select_dac
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(s90_g) - v(s10_g))
 rgate gate_src gate 10k
 
-.tran 20n 320u 0 20n uic
+* ends once the fourth valid pulse has come at every corner (258 us at tt, about 280 us at ss_cold)
+.tran 20n 285u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) i(erep) v(xcore.sum) v(rep_sink) v(xcore.vcm)

@@ -20,7 +20,8 @@ rgate s50_g gate 10k
 * the clock lead from the tester buffer to the pin
 xw_clk_lead clk 0 cparasitic c=10f
 
-.tran 20n 165u 0 20n uic
+* ends once the third run-up has begun (about 139 us at tt)
+.tran 20n 145u 0 20n uic
 .control
 run
 meas tran first when v(xcore.up)=0.6 rise=2

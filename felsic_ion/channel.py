@@ -106,9 +106,17 @@ def lsb_volts(table, threshold, phases):
 
 def pedestals(table, threshold):
     """(code, net charge into sum in LSB) for each conversion that has a following one, from the
-    change of vint's held level: positive charge moves vint down."""
+    change of vint's held level: positive charge moves vint down. A following run-up that the table
+    cuts short still gives its held level, so a deck may end once that run-up has begun."""
     phases = conversion.phases(table, threshold, PERIOD)
     levels = held_levels(table, threshold, phases)
+    last = phases[-1].rundown_end if phases[-1].rundown_end is not None else phases[-1].runup_end
+    started = conversion.crossings(table["time"], table["up"], threshold, True)
+    started = started[started > last]
+    if len(started):
+        falling = conversion.clock_edges(table, threshold, False)
+        before = falling[falling < started[0]]
+        levels.append(float(np.interp(before[-1], table["time"], table["vint"])))
     step = lsb_volts(table, threshold, phases)
     return [(one.clocks, one.clocks - (after - before) / step)
             for one, before, after in zip(phases, levels, levels[1:])]
