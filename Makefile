@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/controller_cosim.so
 RTL := rtl/controller.sv rtl/controller_cosim.v
 
-.PHONY: all netlists layouts cosim test convert zero-long clean
+.PHONY: all netlists layouts cosim test convert zero-long seeds crossings clean
 .NOTPARALLEL:
 
 all: netlists layouts cosim
@@ -54,3 +54,19 @@ zero-long: all
 
 clean:
 	rm -rf build
+
+# Outside CI: the zero bench on 20 more fixed-seed mismatch samples at each corner; the tally of runs
+# that finish and stop goes to runs/seeds_zero.txt (a record, not a gate).
+JOBS ?= 4
+seeds: all
+	-signoff sim -j $(JOBS) --seed 2 --samples 20 --out build/signoff/seeds signoff/felsic_ion.toml zero
+	python3 -m felsic_ion.stops build/signoff/seeds/spec/zero zero_code pedestal_lsb > runs/seeds_zero.txt
+	tail -n 1 runs/seeds_zero.txt
+
+# Outside CI: each block's shortest bench at the crossings that the ranges allow (benches/crossings.toml);
+# the results table, failures too, goes to doc/crossings.md, which this rule writes.
+crossings: all
+	-signoff sim -j $(JOBS) --out build/signoff/crossings benches/crossings.toml \
+	  ota_loop ref_loop startup dump_loop shifters trim_range
+	{ echo "# Crossings (written by make crossings from benches/crossings.toml; schematic)"; echo; \
+	  cat build/signoff/crossings/spec/table.md; } > doc/crossings.md

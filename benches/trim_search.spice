@@ -27,9 +27,6 @@ vrcopy rcopy 0 0.5
 xrcopy rcopy 0 0 rppd w=5e-07 l=9.663e-05 m=1 b=9
 
 .control
-op
-let ir = -i(vrcopy)
-echo "trim_resistor $&ir"
 let logic_high = @vdvdd[dc]
 let code = 0
 repeat 32
@@ -46,5 +43,8 @@ repeat 32
   echo "trim_search $&code $&iref"
   let code = code + 1
 end
+* the resistor copy's current, read from the last operating point
+let ir = -i(vrcopy)
+echo "trim_resistor $&ir"
 .endc
 .end

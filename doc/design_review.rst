@@ -1,0 +1,145 @@
+Design review of felsic-ion
+===========================
+
+Every finding of the reviews of the plan (R1 to R10), of the second reading of the plan (S1 to S3),
+of release 0.1 (V1 to V8) and of the changed plan (W1 to W6), with its severity, the fix in the
+design or the reason for none, and the test or run that shows it, or the row of signoff/pending
+that says it is not shown yet. Severity: serious findings break a row or the sign-off; minor ones
+do not. Figures are from the runs named in the README's results table and in doc/design-notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 46
+
+   * - finding
+     - severity
+     - fix in the design
+     - shown by
+   * - R1
+     - serious
+     - dn is the only flop that samples cmp; the counter counts dn-high clocks (rtl/controller.sv)
+     - convert bench at every corner; the controller's bench with cmp inside the setup window is
+       open (felsic_ion:spec:logic_bench, release 0.3)
+   * - R2
+     - serious
+     - crossings at a common level 2 LSB below the lower held level, interpolated at the sampling
+       edges (felsic_ion/conversion.py)
+     - tests/test_conversion.py (trip 3 mV below vcm, known answer)
+   * - R3
+     - serious
+     - designed pedestal: 1.95 fF cap_cmim precharged to avdd and shared onto sum in run-up; reset
+       switch closed while idle; valid only after a run-down ended by a trip
+     - zero bench, row zero_pedestal (10 mismatch samples at tt); bench zero_long by `make
+       zero-long` is not run yet (zero_long_run in signoff/pending)
+   * - R4
+     - serious
+     - bias drives ready through a level_down; the controller holds reset for 80 clocks after ready
+     - startup bench at every corner; power_up bench, rows power_up_late_avdd and power_up_dip (tt)
+   * - R5
+     - serious
+     - the figure is the mean of two successive conversions; the replica's sink is held at sum
+     - convert bench, rows conversion_typical and conversion_corners; replica_minus_sum_mv
+   * - R6
+     - serious
+     - strong-inversion long-L mirrors; trim stage of identical parallel units (now 88 fixed over
+       104 in the diode, V5)
+     - trim_range bench: reference_trim_code (30 mismatch samples a corner, 27 C),
+       reference_trim_monotonic and the span rows of V5
+   * - R7
+     - serious
+     - 1e9 H DC path across Cint; the state's current cancelled at sum
+     - ota_loop bench, rows ota_phase_margin and ota_loop_operating_point
+   * - R8
+     - serious
+     - the channel decks convert only what they judge; tolerances set once in signoff/felsic_ion.toml
+     - README's CPU table (see V1 and W4)
+   * - R9
+     - serious
+     - reference OTA with a pMOS pair, bulk on avdd, and a wide pass device
+     - ref_loop bench prints headroom_v at every corner
+   * - R10
+     - minor
+     - kit buffers in front of the core's logic inputs; OTA linear to 0.25 V; comparator in the noise
+       estimate; sensor on its own supply in idd; make-before-break overlap counted
+     - benches/channel.spice, idd bench, dump_loop (row dump_phase_margin), noise bench (stretch row
+       input_noise, an estimate from .noise)
+   * - S1
+     - serious
+     - the pedestal is the net of all charge into sum in a zero-input conversion, 0.1 to 0.5 LSB
+     - zero bench, row zero_pedestal
+   * - S2
+     - serious
+     - the trim tool measures at code 31 and refuses any reading with ovr set
+     - not built: trim_tool in signoff/pending (release 0.3)
+   * - S3
+     - minor
+     - valid is a one-clock pulse per completed conversion; the first run-down after reset primes
+     - convert and zero benches read codes at valid pulses; the controller's bench is open
+       (logic_bench, release 0.3)
+   * - V1
+     - serious
+     - comparator clock gated by cmp_en through the kit's sg13g2_lgcp_1 at transistor level in the
+       core; cmp_en from a rising-edge flop decoded two clocks ahead from state and dn
+     - convert bench codes at tt (+0.12, +0.53 LSB); CPU in doc/design-notes.md and the README; the
+       controller bench's gate-timing case is open (logic_bench, release 0.3)
+   * - V2
+     - serious
+     - one dvdd-present detector (xschem/dvdd_detect.sch) with one pull-down in each level_up
+     - shifters bench, row shifters_dvdd_absent (every corner, ss_cold included) and
+       shifters_clock_after_dvdd
+   * - V3
+     - serious
+     - cmp, ready, clk, rst_n and run each load a kit gate at transistor level (the controller's
+       input stage, spice/controller_cosim.spice) and a wire load in the core
+     - every channel bench
+   * - V4
+     - serious
+     - gating, the shared detector, loads and a bench clock with a real source impedance
+     - not shown: runs still stop (runs/zero_stops_attempt1.txt, attempt2, attempt3); the rows
+       whose runs can stop are in signoff/pending with the evidence
+   * - V5
+     - serious
+     - trim span of +-15% of I0; rows of the project's own replace the step against the current it
+       starts from
+     - trim_range bench: reference_trim_step_i0, reference_trim_step_50na, reference_trim_code0,
+       reference_trim_code31, reference_trim_code and reference_trim_monotonic
+   * - V6
+     - serious
+     - each ota_loop state drives up, dn, rst and pre to its levels; the bias block biases the OTA;
+       the idle current from a transient
+     - ota_loop bench, rows ota_phase_margin, ota_loop_operating_point and ota_loop_bias
+   * - V7
+     - minor
+     - this table in doc/design_review.rst; docs/ became doc/; `make test` installs requirements.txt
+     - .ci/run on a clean clone with an empty HOME
+   * - V8
+     - minor
+     - none in the circuit yet: the figure is measured first
+     - convert bench prints vcm_kickback_mv, the largest step of vcm at a decision edge in the 90%
+       run-downs (0.63 mV at tt, schematic)
+   * - W1
+     - serious
+     - cmp_en decoded two clocks ahead (see V1)
+     - convert bench codes; controller bench case open (logic_bench)
+   * - W2
+     - serious
+     - the detector's tap drives only its forcing device; a buffer on avdd drives the pull-downs
+     - shifters bench at ss_cold, 3.0 V, dvdd absent for 50 us: 2 uV (schematic)
+   * - W3
+     - serious
+     - each step judged against I0 (1.0%) and against 50 nA (1.1%)
+     - trim_range rows reference_trim_step_i0 and reference_trim_step_50na at every corner
+   * - W4
+     - serious
+     - decks end at their last judged conversion; fewer devices a time point (shared detector,
+       gating)
+     - README's CPU table; the 12-minute budget a run is not met by the convert, gain and drift runs
+       (signoff/pending, cpu_budget)
+   * - W5
+     - minor
+     - as V8
+     - vcm_kickback_mv of the convert bench
+   * - W6
+     - minor
+     - mismatch of I0 held to 3.0% and the sink's systematic error to 0.3%
+     - trim_range rows reference_mismatch (30 samples a corner, 27 C) and reference_sink_systematic

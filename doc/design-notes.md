@@ -138,3 +138,54 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   "$ROOT/build/cosim/controller_cosim.so", because $ROOT stood in an included file that the bench
   had not read in, and ngspice ran on without it. benches/gain.py now reads the project's includes
   into each deck, and fails on any d_cosim message that a binary failed to load.
+
+## Release 0.2: clock gating, shared detector, loads, trim span, drawn blocks
+- Comparator clock gating (design review V1, W1). cmp_en comes from a rising-edge flop decoded two
+  clocks ahead (rtl/controller.sv): pulses fall in the last run-up clock, in every run-down clock
+  and in two clocks after the trip. With it, the convert bench at tt read +0.12 and +0.53 LSB
+  (`signoff sim signoff/felsic_ion.toml convert --corner tt`, schematic, deck of 320 us), and every
+  zero-bench run that finished read zero_code 0.
+- CPU with the gating and the shared detector (schematic, tt and ss_cold, this machine, 3 to 7 runs
+  side by side): a zero-bench run of 135 us took about 330 CPU seconds, 0.61 s a clock, against 1.1 s
+  in release 0.1; the convert bench at tt took 1264 CPU seconds for 1280 clocks, of which about 565
+  in run-down, so a run-down clock costs about 1.5 s and a clock at rest about 0.6 s. The comparator's
+  decision in each run-down clock is the larger share; fewer devices at each time point in that path
+  is the next route. The decks now end at their last judged conversion (zero 110 us, convert 285 us,
+  idd 145 us), which cuts a further 19%, 11% and 12%.
+- The shared dvdd-present detector (xschem/dvdd_detect.sch, V2, W2) keeps the nine-diode divider with
+  its two capacitors and the forcing device, whose drain det is now pulled up by a 0.3u/20u pMOS and
+  buffered by one inverter on avdd (nodvdd) that drives one 1u/1u pull-down on each level_up's right
+  node. The tap drives only the forcing device's gate. Bench shifters (avdd first over 10 us, dvdd
+  absent for 50 us) read the highest shifted output at 2 uV at ss_cold once avdd is at 90%. While
+  avdd itself ramps, the outputs follow it up to 2.24 V at ss_cold, until avdd/3 turns the forcing
+  device on at about 2.2 V; the bench prints that as ramp_out_max_v, and no row judges it.
+- Trim span (V5, W6). The stage of 95 fixed units over 112 in the diode spanned -13.6% to +15.0% of
+  I0 to keep each step under 1.1% of the current it starts from, which the specification's +-15%
+  span cannot give. It is now 88 fixed units over 104: Iref = I0 (88 + code)/103.5, -14.98% and
+  +14.98% at the ends, each step 0.966% of I0 and at most 1.075% of 50 nA at ff.
+- The ota_loop bench with each state driving up, dn, rst and pre, and the OTA biased by the bias
+  block (V6): the reset state's operating point fell into the bias block's zero-current solution
+  (vcm at 0.21 V). Nodesets on the bias block's nodes fixed it on the schematic, and the bench now
+  prints vcm_dev_mv, judged by row ota_loop_bias. With the extraction of either drawn block in place
+  of its schematic, every state's operating point fell back to ngspice's transient op and landed in
+  the same zero-current state; neither resetting the circuit before each state nor taking the reset
+  state first cured it. The extractions give the shorted dummies the tie rings' diffusion as
+  junction area (up to 137 um2), and removing three such dummies from the OTA's extraction cured it
+  in a scratch copy. The layout keys stay out of felsic_ion.toml until the bench's operating point
+  holds on the extraction (signoff/pending).
+- The comparator's extraction decided a 1 mV input the wrong way every time while clk's Metal2
+  track lay beside preamp_n's only (2.6 fF against 0.45 fF). Each differential pair now runs either
+  side of a shared middle net between avss shields, at equal lengths. Unequal gate wires of M7 and M8
+  gave 0.73 fF against 0.62 fF, about 0.5 mV of offset; they now take their gates from short local
+  lines.
+- The OTA's rppd was not recognised by LVS, as Magic writes no EXTBlock; the script adds it. A gate
+  stub of M10 at the height of the avss bus shorted first to avss. Load dummies with the gate on avss
+  but source and drain on signal nets counted as four extra nMOS; every dummy now has all its
+  terminals on one net.
+- Stops, release 0.2. With gating, the shared detector and the loaded inputs, 2 of 10 zero runs at
+  tt stopped at rising clock edges in the reset hold (runs/zero_stops_attempt1.txt); the clock pin
+  loaded like the controller's clock tree moved them (one zero run and the convert run at tt
+  stopped). With the bench clock from its source through 100 ohm, 2 of 20 zero runs stopped
+  (runs/zero_stops_attempt2.txt). In the reset hold nothing analog switches at a rising clock edge:
+  the clock gate, the controller's input gates and the bench's sources do; ngspice names node clk
+  (the lowest-numbered) as the first NaN.
