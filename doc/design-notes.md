@@ -189,3 +189,9 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   (runs/zero_stops_attempt2.txt). In the reset hold nothing analog switches at a rising clock edge:
   the clock gate, the controller's input gates and the bench's sources do; ngspice names node clk
   (the lowest-numbered) as the first NaN.
+- Trim range over mismatch (W6; `signoff sim signoff/felsic_ion.toml trim_range`, schematic, 30
+  samples a corner at 27 C): I0 against its ideal had a sigma of 0.68% at each corner (3 sigma 2.0%
+  to 2.1%, within the 3.0% budget), the systematic error 0.02% to 0.16%, and the chosen code lay
+  within 13 to 16 at tt, 24 to 27 at ss_cold and 3 to 6 at ff_hot. Projected to 3 sigma, the code
+  nearest 50 nA is 26.3 at ss_cold (I0 46.2 nA, 2.06% low) and 3.6 at ff_hot (I0 55.4 nA, 2.02%
+  high): three codes spare at each end.
