@@ -195,3 +195,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   within 13 to 16 at tt, 24 to 27 at ss_cold and 3 to 6 at ff_hot. Projected to 3 sigma, the code
   nearest 50 nA is 26.3 at ss_cold (I0 46.2 nA, 2.06% low) and 3.6 at ff_hot (I0 55.4 nA, 2.02%
   high): three codes spare at each end.
+- Tolerances (V4): the one setting that had finished every run of a count on release 0.1,
+  reltol=1e-4, stopped 3 of 20 zero runs on this circuit at about 1.8 times the CPU
+  (runs/zero_stops_attempt3.txt), against 2 of 20 at the default (runs/zero_stops_attempt2.txt). It
+  is not kept, so the options stay method=gear xtrtol=7 and no fractional-code comparison against a
+  tighter run was needed; chgtol is not used.
