@@ -19,11 +19,18 @@ The analog blocks run from a 3.0 to 3.6 V supply on sg13_hv devices, the control
                                  ▲          │ │ │ │ up dn rst pre (3.3 V)       vint ──► comparator(+)
                          dump_buffer        level_up x4                        vcm ───► comparator(-)
                                  ▲              ▲                               clk_hv ─┘     │ cmp (3.3 V)
- bias: beta multiplier ── vcm 1.5 V ────────────┼──────────────── level_up ◄── clk        level_down x2
-       + start-up, bias currents, ready ────────┼─────────────────────────────────────────┤ cmp, ready (1.2 V)
+ bias: beta multiplier ── vcm 1.5 V ────────────┼──────── level_up ◄── lgcp ◄── clk     level_down x2
+       + start-up, bias currents, ready ────────┼──────────────────────────── ▲ cmp_en ───┤ cmp, ready (1.2 V)
+ dvdd_detect ── nodvdd: one pull-down ──► each level_up                     │            │
                                                 └──── controller (SystemVerilog) ◄────────┘
                                                       clk rst_n run ─► code[7:0] valid ovr
 ```
+
+The comparator is clocked only in the clocks whose decision the controller reads: the last run-up
+clock and every run-down clock. The controller decodes cmp_en two clocks ahead from its state and dn,
+and the kit's latch-based clock gate sg13g2_lgcp_1 passes the clock to the comparator's level_up only
+then; between decisions the comparator holds its last one statically. One dvdd-present detector
+(xschem/dvdd_detect.sch) holds every level_up's output low while dvdd is absent.
 
 ## Results
 
@@ -93,8 +100,9 @@ The tests of the project's own measurement code:
 
     make test
 
-The project needs these tools on the PATH: ngspice 45 (with d_cosim), xschem, Verilator, Python 3
-with numpy, scipy and pytest, and `signoff`, the sign-off command of this machine. `signoff run
+`make test` first installs the Python packages that the project imports (requirements.txt: numpy,
+scipy, pytest, klayout) for the user. The project needs these tools on the PATH: ngspice 45 (with
+d_cosim), xschem, Verilator, Magic, Netgen, KLayout, Python 3, and `signoff`, the sign-off command of this machine. `signoff run
 signoff/felsic_ion.toml` judges every row of the specification; its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items, signoff/pending, which CI prints. The IHP SG13G2 kit is read from $PDK_ROOT.
@@ -107,7 +115,9 @@ open items, signoff/pending, which CI prints. The IHP SG13G2 kit is read from $P
 | spice/ | the core netlist (hand-written) and the controller's cosimulation wrapper |
 | rtl/ | the controller in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, the ISFET bench model and the post-processing of channel runs |
-| felsic_ion/ | the fractional-code measurement and table reader (Python) |
-| tests/ | pytest tests of the measurement code |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design notes and the design review table |
+| layout/ | Magic Tcl scripts of the drawn blocks (integrator_ota, comparator), built by `make` into build/layout/, and the PNG renderer |
+| felsic_ion/ | the fractional-code measurement, trim figures, layout-rule script (LU.b, wide-metal spacing) and stop tally (Python) |
+| tests/ | pytest tests of the measurement code; tests/faults/ holds the planted faults |
+| signoff/ | the sign-off configurations (channel, integrator_ota, comparator), the locked limits and the open items |
+| runs/ | records of runs outside CI (stop counts) |
+| doc/ | design notes, the design review table (design_review.rst), the crossings record and the plots |
