@@ -15,7 +15,9 @@ xcg clk_cmp clk dvdd dvdd 0 sg13g2_lgcp_1
 xbup up 0 dvdd 0 sg13g2_buf_1
 xbdn dn 0 dvdd 0 sg13g2_buf_1
 xbrst rst 0 dvdd 0 sg13g2_buf_1
-xbpre pre 0 dvdd 0 sg13g2_buf_1
+* pre rises at 64.5 us: its level_up's inverted output pre_hvb, which the steering uses, must fall
+vpre pre_src 0 pulse(0 {dvdd} 64.5u 2n 2n 500n 1u)
+xbpre pre pre_src dvdd 0 sg13g2_buf_1
 
 * DETECTOR AND SHIFTERS, each output with its core wire load
 xdet dvdd avdd 0 nodvdd dvdd_detect
@@ -31,7 +33,7 @@ xw_dn dn_hv 0 cparasitic c=20f
 xw_rst rst_hv 0 cparasitic c=15f
 xw_pre pre_hvb 0 cparasitic c=10f
 
-.save v(avdd) v(dvdd) v(nodvdd) v(clk_hv) v(up_hv) v(dn_hv) v(rst_hv) v(pre_hv)
+.save v(avdd) v(dvdd) v(nodvdd) v(clk_hv) v(up_hv) v(dn_hv) v(rst_hv) v(pre_hv) v(pre_hvb)
 .control
 tran 20n 66u 0 20n uic
 * the window: from avdd at 90% of its final value until dvdd starts to rise
@@ -54,6 +56,7 @@ meas tran ramp_pre max v(pre_hv) from=0 to=t_avdd
 meas tran end_nodvdd avg v(nodvdd) from=63u to=64u
 meas tran clk_hv_max_on max v(clk_hv) from=64u to=66u
 meas tran clk_hv_min_on min v(clk_hv) from=64.2u to=66u
+meas tran pre_hvb_on min v(pre_hvb) from=64.6u to=65u
 let m1 = (max_clk + max_up + abs(max_clk - max_up))/2
 let m2 = (max_dn + max_rst + abs(max_dn - max_rst))/2
 let m3 = (m1 + m2 + abs(m1 - m2))/2
@@ -70,5 +73,6 @@ echo "nodvdd_min_v = $&min_nodvdd"
 echo "nodvdd_after_v = $&end_nodvdd"
 echo "clk_hv_high_v = $&clk_hv_max_on"
 echo "clk_hv_low_v = $&clk_hv_min_on"
+echo "pre_hvb_low_v = $&pre_hvb_on"
 .endc
 .end

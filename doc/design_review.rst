@@ -85,8 +85,9 @@ do not. Figures are from the runs named in the README's results table and in doc
    * - V2
      - serious
      - one dvdd-present detector (xschem/dvdd_detect.sch) with one pull-down in each level_up
-     - shifters bench, row shifters_dvdd_absent (every corner, ss_cold included) and
-       shifters_clock_after_dvdd
+     - shifters bench, rows shifters_dvdd_absent (every corner, ss_cold included),
+       shifters_clock_after_dvdd and shifters_release_after_dvdd; planted fault
+       tests/faults/level_up_pulldown_side.patch
    * - V3
      - serious
      - cmp, ready, clk, rst_n and run each load a kit gate at transistor level (the controller's

@@ -200,3 +200,14 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   (runs/zero_stops_attempt3.txt), against 2 of 20 at the default (runs/zero_stops_attempt2.txt). It
   is not kept, so the options stay method=gear xtrtol=7 and no fractional-code comparison against a
   tighter run was needed; chgtol is not used.
+- The first planted circuit fault, the detector's forcing device with its source on avss, was not
+  caught in the sign-off run of commit 29666ff: with dvdd up and an input high, the level_up's 4u/1u
+  input device still drives out high against the stuck pull-down, so the clock passed; only outb
+  stayed high. The shifters bench now also raises pre after dvdd and judges pre_hvb, which the
+  steering uses (row shifters_release_after_dvdd); with that fault it reads 3.6 V at ff_hot
+  (`signoff sim ... shifters`, schematic, scratch copy). The planted fault is now the level_up
+  pull-down drawn on the left node, which forces every output high while dvdd is absent.
+- In that sign-off run the ota_loop bench at ff_hot reached two of its eight operating points only
+  through ngspice's transient fallback; vcm stayed within 42 mV of 1.5 V and vint within 50 mV of
+  vcm there, so the bias was on and the margins (88.7 degrees worst) stand, but those two points are
+  not Newton solutions from the nodesets.
