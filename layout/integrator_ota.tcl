@@ -140,6 +140,16 @@ proc gatebus {net bar} {
     tap $net [expr {($y1 + $y2) / 2.0}]
 }
 
+# A row's end dummies (first and last finger, tied to the ring at x1 and x2) and its source/drain
+# buses at the given offsets above y; the net strap also reaches the ring's right side
+proc ends_and_buses {gx y w l x1 x2 xs cols nets offs strap} {
+    dummy [lindex $gx 0] $y $w $l t [expr {$x1 + 0.3}]
+    dummy [lindex $gx end] $y $w $l t [expr {$x2 - 0.3}]
+    foreach net $nets off $offs {
+        bus $net $xs $cols [expr {$y + $off}] [expr {$net eq $strap ? [expr {$x2 - 0.3}] : ""}]
+    }
+}
+
 # ---------------------------------------------------------------- Rz: rppd 1u x 140u, b=0
 set rx 2.0
 set ry 0.6
@@ -217,11 +227,7 @@ set cols {tail tail mirror tail first tail first tail mirror tail tail}
 set gx [fingers $xs]
 gatebus inn [gates [concat [lrange $gx 1 2] [lrange $gx 7 8]] $yp $pw $pl t]
 gatebus inp [gates [lrange $gx 3 6] $yp $pw $pl b]
-dummy [lindex $gx 0] $yp $pw $pl t [expr {$rpx + 0.3}]
-dummy [lindex $gx 9] $yp $pw $pl t [expr {$rpx2 - 0.3}]
-foreach net {tail mirror first tail} off {2.0 7.0 12.0 17.0} {
-    bus $net $xs $cols [expr {$yp + $off}] [expr {$net eq "tail" ? [expr {$rpx2 - 0.3}] : ""}]
-}
+ends_and_buses $gx $yp $pw $pl $rpx $rpx2 $xs $cols {tail mirror first tail} {2.0 7.0 12.0 17.0} tail
 
 # ---------------------------------------------------------------- pMOS mirror, well on avdd
 set mw 4.0
@@ -240,11 +246,7 @@ ring n $rmx $rmy $rmx2 $rmy2
 # fingers: a = dummy M1, b = M2 x3, M3 x8, dummy
 set gx [fingers $a $b]
 gatebus ib [gates [lrange $gx 1 12] $ym $mw $ml t]
-dummy [lindex $gx 0] $ym $mw $ml t [expr {$rmx + 0.3}]
-dummy [lindex $gx 13] $ym $mw $ml t [expr {$rmx2 - 0.3}]
-foreach net {avdd ib tail out} off {0.4 1.3 2.2 3.1} {
-    bus $net $xs $cols [expr {$ym + $off}] [expr {$net eq "avdd" ? [expr {$rmx2 - 0.3}] : ""}]
-}
+ends_and_buses $gx $ym $mw $ml $rmx $rmx2 $xs $cols {avdd ib tail out} {0.4 1.3 2.2 3.1} avdd
 # ---------------------------------------------------------------- M10, output device
 set rox 87.0
 set roy 3.5

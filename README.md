@@ -34,60 +34,73 @@ then; between decisions the comparator holds its last one statically. One dvdd-p
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists of the xschem leaves, no
-layout yet), read from the `signoff run signoff/felsic_ion.toml` of a clean clone of commit 45c55c5,
-run by ../shared/ci-clean-clone as CI runs it; later commits change only the open-items list, comments and
-documents, so CI's runs repeat these figures.
+Every figure below comes from the schematic (transistor-level netlists of the xschem leaves; the
+drawn OTA and comparator are judged on their extraction only in their own configurations), read
+from `signoff run` of each configuration in a clean clone of commit 133a8d3, run by
+../shared/ci-clean-clone as CI runs it (.ci/run: 47 minutes on 8 cores). Later commits change
+only documents.
 
-| row of the specification | limit | figure | corner | source |
+| row | limit | figure | corner | source |
 |---|---|---|---|---|
-| conversion: mean code of two conversions minus 64 Iin/Iref, at 10% and 90% | ±1.5 LSB | +0.41, +0.52 / +0.79, +0.15 / +0.06, +0.88 | tt / ss_cold / ff_hot | convert bench, schematic |
-| gain error, fractional codes at 10% and 90%, trim by a search of the reference alone | ±1.5% | -0.35 / -0.15 / run stopped | tt / ss_cold / ff_hot | gain bench, schematic; open |
-| gain drift from the 27 C trim, -40 C and 85 C | ±4% | -0.87, +1.19 / -0.86, +1.14 / run stopped, +1.28 | tt / ss_cold / ff_hot | drift bench, schematic; open |
-| zero code, zero input after zero input, 10 mismatch samples a corner | ≤ 2 LSB | 0 in the 25 runs that finish; 5 runs stopped | tt, ss_cold, ff_hot | zero bench, schematic; open |
-| net charge of a zero-input conversion (own row, design review R3) | 0.1 to 0.5 LSB | 0.23 to 0.41 (9 of 10 samples; one run stopped) | tt | zero bench, schematic; open |
-| analog supply current, mean over a conversion at 50%, sensor excluded | ≤ 60 uA | run stopped at 15.08 us | tt | idd bench, schematic; open |
-| integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 84.1 (ff_hot) to 103.0 (ss_cold) | all three | ota_loop bench, schematic |
-| vint from vcm at the loop bench's operating point (own row, R7) | ≤ 50 mV | 0.10 to 0.18 mV | all three | ota_loop bench, schematic |
+| conversion: mean code of two conversions minus 64 Iin/Iref, at 10% and 90% | ±1.5 LSB | +0.12, +0.53 / +0.42, +0.31 / +0.37, -0.05 | tt / ss_cold / ff_hot | convert bench, schematic |
+| gain error, fractional codes at 10% and 90%, trim by a search of the reference alone | ±1.5% | run at ff_hot stopped, so no row figure | tt, ss_cold, ff_hot | gain bench, schematic; open (tool) |
+| gain drift from the 27 C trim, -40 C and 85 C | ±4% | -0.83, +1.09 / -0.84, +1.12 / -0.95, +1.08 | tt / ss_cold / ff_hot | drift bench, schematic |
+| zero code, zero input after zero input, 10 mismatch samples a corner | ≤ 2 LSB | 0 at tt and ss_cold, 0 or 1 at ff_hot, in the 28 runs that finished; 2 stopped | all three | zero bench, schematic; open (tool) |
+| net charge of a zero-input conversion (own row, R3, S1) | 0.1 to 0.5 LSB | 0.27 to 0.39 (9 of 10 samples at tt; one stopped); ss_cold 0.26 to 0.40, ff_hot 0.30 to 0.55 (not judged) | tt | zero bench, schematic; open (tool) |
+| analog supply current, mean over a conversion at 50% | ≤ 60 uA | run stopped at 14.95 us | tt | idd bench, schematic; open (tool) |
+| integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 91.7 / 93.7 / 88.7 | tt / ss_cold / ff_hot | ota_loop bench, schematic |
+| vint from vcm, and vcm from 1.5 V, at the loop bench's operating points (own rows, R7, V6) | ≤ 50 mV, ≤ 100 mV | 0.10 to 0.21 mV; 9.6 to 54.4 mV | all three | ota_loop bench, schematic |
 | reference loop phase margin | ≥ 45° | 68.9 / 70.0 / 67.0 | tt / ss_cold / ff_hot | ref_loop bench, schematic |
 | bias settled to 1% after a 10 us ramp | ≤ 20 us | 4.5 / 11.7 / 0.7 | tt / ss_cold / ff_hot | startup bench, schematic |
 | input-referred noise, an estimate from .noise (stretch) | ≤ 0.3 LSB rms | 0.092 to 0.099 | all three | noise bench, schematic |
 | dump buffer loop phase margin (own row, R10) | ≥ 60° | 88.1 / 98.0 / 78.8 | tt / ss_cold / ff_hot | dump_loop bench, schematic |
-| trim code nearest 50 nA, 30 mismatch samples a corner, 27 C (own row, R6) | 1 to 30 | 3 to 28 | all three | trim_range bench, schematic |
-| largest and smallest step of Iref from one trim code to the next (own rows, R6) | ≤ 1.1%, ≥ 0 | 1.05%, 0.80% | all three, nominal | trim_range bench, schematic |
-| first valid code after a late avdd, and after an avdd dip (own rows, R4) | ±1.5 LSB | run stopped at 74.08 us | tt | power_up bench, schematic; open |
+| shifted outputs with dvdd absent 50 us after avdd; clock and pre shifted once dvdd is up (own rows, V2, W2) | ≤ 0.3 V; ≥ 2.7 V; ≤ 0.3 V | 2.1 to 3.4 uV; 3.02 V worst; -1.1 uV worst | all three | shifters bench, schematic |
+| trim: code nearest 50 nA in 30 mismatch samples a corner, 27 C (own row, R6) | 1 to 30 | 3 to 27 | all three | trim_range bench, schematic |
+| trim span: code 0 and code 31 against I0; largest step against I0 and against 50 nA (own rows, V5, W3) | -15.5 to -14.5%, 14.5 to 15.5%; ≤ 1.0%, ≤ 1.1% | -14.97 to -14.95%, +14.94 to +14.96%; 0.966%, 1.069% (ff_hot) | all three | trim_range bench, schematic |
+| I0 against its ideal: systematic, and every mismatch sample (own rows, W6) | ±0.3%, ±3.0% | +0.02 to +0.16%; -1.24 to +1.59% (sigma 0.68%) | all three | trim_range bench, schematic |
+| LU.b and wide-metal spacing on both drawn blocks (own rows) | ≤ 20 um; margin ≥ 0 | 6.2 and 2.8 um; margins 0.98 um and more | drawn geometry | layout_rules bench, layout |
+| OTA open-loop DC gain (own row, signoff/integrator_ota.toml) | ≥ 80 dB | 112.6 / 114.2 / 110.6 | tt / ss_cold / ff_hot | ota_dc_gain bench, extracted |
+| comparator decision for 1 mV with its level_down (own row, signoff/comparator.toml) | ≤ 80 ns | 10.5 / 11.8 / 10.3 | tt / ss_cold / ff_hot | cmp_decision bench, extracted |
+| first valid code after a late avdd, and after an avdd dip (own rows, R4) | ±1.5 LSB | run stopped at 250.7 us | tt | power_up bench, schematic; open (tool) |
 
-The convert run at tt read codes 26.0 and 230.5 (pair means) against 25.59 and 229.98 from the
-measured sensor currents (20.06 nA and 180.31 nA) and the replica's 50.18 nA; its fractional codes lie
-0.31 to 0.37 LSB above 64 Iin/Iref at both levels, which is the designed pedestal and the
-make-before-break overlap, an offset that cancels in the gain.
+Both drawn blocks pass the kit's DRC with zero errors and match in LVS (signoff/integrator_ota.toml,
+signoff/comparator.toml). The channel rows still simulate the two blocks' schematics: with either
+extraction the ota_loop bench's operating points fall back to ngspice's transient op into the bias
+block's zero-current state (signoff/pending, layout_keys_channel). The convert bench prints the
+largest step of vcm at a decision edge during the 90% run-downs (design review V8): 0.63 / 0.22 /
+0.89 mV at tt / ss_cold / ff_hot.
 
-**Runs that stop.** Nine of the 44 channel runs of that sign-off run stopped with ngspice's
-'timestep too small': five zero-bench runs (mismatch sample 3 at all three corners, samples 7 and 8
-at ff_hot), the gain run at ff_hot, the drift run at ff_hot and -40 C, the idd run and the power-up
-run. Their rows are open in signoff/pending with the figures of the runs that finished. In the four
-stops rerun with ngspice's ngdebug (zero at ss_cold sample 3 and ff_hot sample 7, gain at ff_hot,
-drift at ff_hot and -40 C) the failing Newton iterations hold NaN, the first NaN node being the clock
-buffer's inner node, which the idd run's stop names too; with floating-point traps on, the kit's
-compiled PSP model takes square roots of negative numbers from the first time step on. Where the NaN
-comes from is not found; doc/design-notes.md has what was tried. The same benches ran through in
-earlier runs of nearly the same circuit (doc/design-notes.md), which is why the rows are listed as
-open, not as out of reach.
+**Runs that stop.** In that sign-off run 5 of the 44 channel runs stopped with ngspice's 'timestep
+too small' after a NaN in Newton's solution: two zero-bench samples (tt 8, ss_cold 7), the gain run
+at ff_hot, the idd run and the power-up run. Three recorded attempts (runs/zero_stops_attempt1.txt
+to attempt3.txt) and the evidence in doc/design-notes.md point at the simulator, so those rows stand
+in signoff/pending as 'tool:' rows, and CI prints every zero-bench run's figures or stop beside the
+sign-off.
 
 ![convert bench at ss_cold](doc/convert_ss_cold.png)
 
 The plot (generated by benches/plot_convert.py from the convert run at ss_cold of that sign-off run,
 schematic) shows the priming conversion, two conversions at 10% and the first at 90%: vint falls
-during run-up (up), climbs back at 3.9 mV a clock while dn is high, and holds just past the trip
-point, where the next run-up starts; valid pulses once per conversion after priming.
+during run-up (up), climbs back while dn is high, and holds just past the trip point, where the
+next run-up starts; valid pulses once per conversion after priming.
 
-Wall time of each run in that sign-off run (single-threaded ngspice, 8 runs at a time on an 8-core
-machine, with up to three diagnostic runs beside them for part of the time, so a little above CPU
-time): convert 36 to 40 min a corner, zero 17 to 20 min a sample, gain and
-drift about 20 min a run (trim search and channel), power-up and idd stopped early, ota_loop,
-noise, ref_loop, startup, dump_loop and each trim-range sample under 20 s. The whole `signoff run`
-took 114 minutes, against the 30 minutes that CI aims at; most of it is the 30 zero-bench samples,
-the six drift runs and the three convert runs.
+**CPU.** Each ngspice run is single-threaded; the times below are each run's wall time in that
+sign-off run, 8 runs at a time on 8 cores, so close to its CPU time (schematic).
+
+| bench | runs | seconds a run | simulated clocks a run |
+|---|---|---|---|
+| zero | 30 (2 stopped) | 249 to 300 | 440 |
+| convert | 3 | 1170 / 1225 / 1189 (tt / ss_cold / ff_hot) | 1140 |
+| gain (trim search and channel) | 3 (1 stopped) | 627, 652 | 720 |
+| drift (trim search and channel) | 6 | 607 to 667 | 720 |
+| idd, power_up | 1 each | stopped after 36 s and 646 s | 580, 1060 |
+| ota_loop, noise, shifters | 3 each | 8 to 41 | — |
+| trim_range, ref_loop, startup, dump_loop | 93, 3, 3, 3 | 1 to 4 | — |
+
+A clock at rest costs about 0.62 s (zero bench: 440 clocks, about 30 of them in run-down, in about
+275 s) and a run-down clock about 1.5 s (convert at tt: 535 run-down clocks in the 795 s left after
+its 605 other clocks), at tt on the schematic. The plan's budget of 12 CPU minutes a run is not met by
+the convert runs (signoff/pending, cpu_budget). The whole .ci/run took 2806 s (47 minutes), against the 45 minutes of the plan and the 30 it aims at.
 
 ## Use
 
@@ -101,7 +114,7 @@ The tests of the project's own measurement code:
     make test
 
 `make test` first installs the Python packages that the project imports (requirements.txt: numpy,
-scipy, pytest, klayout) for the user. The project needs these tools on the PATH: ngspice 45 (with
+scipy, pytest, klayout, matplotlib) for the user. The project needs these tools on the PATH: ngspice 45 (with
 d_cosim), xschem, Verilator, Magic, Netgen, KLayout, Python 3, and `signoff`, the sign-off command of this machine. `signoff run
 signoff/felsic_ion.toml` judges every row of the specification; its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of
