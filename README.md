@@ -37,8 +37,9 @@ then; between decisions the comparator holds its last one statically. One dvdd-p
 Every figure below comes from the schematic (transistor-level netlists of the xschem leaves; the
 drawn OTA and comparator are judged on their extraction only in their own configurations), read
 from `signoff run` of each configuration in a clean clone of commit 133a8d3, run by
-../shared/ci-clean-clone as CI runs it (.ci/run: 47 minutes on 8 cores). Later commits change
-only documents.
+../shared/ci-clean-clone as CI runs it (.ci/run: 47 minutes on 8 cores). The commits after it change documents, the open-items list,
+requirements.txt (matplotlib, for the plot) and the OTA's layout script (one procedure for a row's end
+dummies and buses, with the same geometry).
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
