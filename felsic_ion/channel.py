@@ -80,16 +80,18 @@ def judged_conversions(table, threshold):
     return records
 
 
+def _held_level(table, falling, start):
+    """vint at the last sampling edge before start."""
+    before = falling[falling < start]
+    if not len(before):
+        raise WaveformError(f"no sampling edge before the run-up at {start:.4g} s")
+    return float(np.interp(before[-1], table["time"], table["vint"]))
+
+
 def held_levels(table, threshold, phases):
     """vint at the last sampling edge before each run-up, when the previous conversion is complete."""
     falling = conversion.clock_edges(table, threshold, False)
-    levels = []
-    for one in phases:
-        before = falling[falling < one.runup_start]
-        if not len(before):
-            raise WaveformError(f"no sampling edge before the run-up at {one.runup_start:.4g} s")
-        levels.append(float(np.interp(before[-1], table["time"], table["vint"])))
-    return levels
+    return [_held_level(table, falling, one.runup_start) for one in phases]
 
 
 def lsb_volts(table, threshold, phases):
@@ -114,9 +116,7 @@ def pedestals(table, threshold):
     started = conversion.crossings(table["time"], table["up"], threshold, True)
     started = started[started > last]
     if len(started):
-        falling = conversion.clock_edges(table, threshold, False)
-        before = falling[falling < started[0]]
-        levels.append(float(np.interp(before[-1], table["time"], table["vint"])))
+        levels.append(_held_level(table, conversion.clock_edges(table, threshold, False), started[0]))
     step = lsb_volts(table, threshold, phases)
     return [(one.clocks, one.clocks - (after - before) / step)
             for one, before, after in zip(phases, levels, levels[1:])]
