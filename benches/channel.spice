@@ -1,6 +1,6 @@
-* The channel on the bench: logic inputs through kit buffers, the core, the sensor on a supply of
-* its own (sens), and a replica reference that gives Iref. A deck gives the supplies avdd, dvdd and
-* sens, the parameter trim_code and the node gate.
+* The channel on the bench: logic inputs from the tester's sources, the core and the sensor on a
+* supply of its own (sens). A deck gives the supplies avdd, dvdd and sens, the parameter trim_code and
+* the node gate, and reads Iref from the core's own reference (IREF below).
 
 * CLOCK AND LOGIC INPUTS
 * 4 MHz with 2 ns edges from the tester through 100 ohm into the clk pin, which the core loads with
@@ -8,10 +8,12 @@
 * inner node go NaN at clock edges in runs that stopped (doc/design-notes.md).
 vclk clk_src 0 pulse(0 {dvdd} 0.2u 2n 2n 123n 250n)
 rclk clk_src clk 100
+* rst_n and run from the tester through 100 ohm like clk: each pin is loaded by the controller's
+* input gate in the core
 vrst rst_src 0 pwl(0 0 3u 0 3.002u {dvdd})
-xbuf_rst rst_n rst_src dvdd 0 sg13g2_buf_1
-xbuf_run run dvdd dvdd 0 sg13g2_buf_1
-* trim code from the parameter trim_code, bit k high at dvdd
+rrst rst_src rst_n 100
+rrun dvdd run 100
+* trim code from the parameter trim_code, bit k high at dvdd, static pins through 1 kohm
 .param trim_b0={trim_code - 2*floor(trim_code/2)}
 .param trim_b1={floor(trim_code/2) - 2*floor(trim_code/4)}
 .param trim_b2={floor(trim_code/4) - 2*floor(trim_code/8)}
@@ -22,11 +24,11 @@ btrim1 trim1_src 0 v={trim_b1}*v(dvdd)
 btrim2 trim2_src 0 v={trim_b2}*v(dvdd)
 btrim3 trim3_src 0 v={trim_b3}*v(dvdd)
 btrim4 trim4_src 0 v={trim_b4}*v(dvdd)
-xbuf_t0 trim0 trim0_src dvdd 0 sg13g2_buf_1
-xbuf_t1 trim1 trim1_src dvdd 0 sg13g2_buf_1
-xbuf_t2 trim2 trim2_src dvdd 0 sg13g2_buf_1
-xbuf_t3 trim3 trim3_src dvdd 0 sg13g2_buf_1
-xbuf_t4 trim4 trim4_src dvdd 0 sg13g2_buf_1
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+rtrim4 trim4_src trim4 1k
 
 * REFERENCE VOLTAGE through 1 kohm
 vvref vref_src 0 pwl(0 0 2u 0.5)
@@ -40,8 +42,7 @@ xcore avdd 0 dvdd 0 clk rst_n run iin vref trim0 trim1 trim2 trim3 trim4
 xsensor sensor_d gate sens isfet
 viin sensor_d iin 0
 
-* REPLICA REFERENCE on a supply of its own, its sink held at sum, for Iref
-vavdd_replica avdd_replica 0 pwl(0 0 2u {vdd})
-xreplica avdd_replica 0 dvdd vref trim0 trim1 trim2 trim3 trim4 rep_sink rep_ib rep_gate rep_gate reference
-irep_ib rep_ib 0 1u
-erep rep_sink 0 xcore.sum 0 1
+* IREF: the current into the drain of the core's own sink cascode, the device that delivers Iref
+* to isink (channel current plus drain-to-bulk current, from the model's operating-point outputs
+* ids and idb); each deck saves both and writes their sum as iref_core. It is the reference of this
+* run, with this sample's mismatch, at the voltage it works at.

@@ -34,7 +34,6 @@ def main():
             if record.fractional is not None:
                 print(f"frac_minus_ideal_{name}{index} = {record.fractional - record.ideal:.4f}")
     print(f"sum_v = {found[0].sum_volts:.4f}")
-    print(f"replica_minus_sum_mv = {max(abs(record.replica_offset) for record in found) * 1e3:.3f}")
     print(f"dump_minus_sum_mv = {found[0].dump_offset * 1e3:.3f}")
 
     # Kickback (design review V8, W5): the largest step of vcm at a decision edge during the 90%

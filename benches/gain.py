@@ -112,7 +112,7 @@ def report(tag, slope, records):
     print(f"frac_high_{tag} = {high.fractional:.4f}")
     print(f"iin_low_{tag}_na = {low.iin * 1e9:.4f}")
     print(f"iin_high_{tag}_na = {high.iin * 1e9:.4f}")
-    print(f"iref_replica_{tag}_na = {high.iref * 1e9:.4f}")
+    print(f"iref_core_{tag}_na = {high.iref * 1e9:.4f}")
 
 
 def main(argv):

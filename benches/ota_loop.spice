@@ -58,9 +58,10 @@ vrst rst 0 dc 0
 * bench should an operating point leave the bias off.
 .nodeset v(vcm)=1.5 v(xbias.bias_n)=0.6 v(xbias.multiplier_gate)=0.6 v(xbias.bias_p)={vdd-0.96}
 + v(ib)={vdd-0.92}
-* Nodes that only hold charge in operation (latch and gate stacks) get 1e12 ohm so that the
-* operating point has one solution; 1.5 pA at sum against the 57.5 nA of run-down.
-.option rshunt=1e12
+* Nodes that only hold charge in operation (latch and gate stacks) get 1e11 ohm so that the
+* operating point has one solution; 15 pA at sum against the 57.5 nA of run-down. With 1e12 ohm and
+* the comparator's extraction, the run-up state's operating point failed at tt (doc/design-notes.md).
+.option rshunt=1e11
 .control
 * states: run-up, run-down, idle, reset
 let isum_state = vector(4)

@@ -42,12 +42,14 @@ rgate gate_src gate 10k
 .tran 20n 110u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
-+ v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) i(erep) v(xcore.sum) v(rep_sink) v(xcore.vcm)
++ v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)
++ @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
 + v(xcore.dump)
 run
+let iref_core = @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
 set wr_singlescale
 set wr_vecnames
 wrdata zero.txt clk xcore.up xcore.dn xcore.vint valid code0 code1 code2 code3 code4 code5 code6
-+ code7 ovr i(viin) i(erep) xcore.sum rep_sink xcore.vcm xcore.dump
++ code7 ovr i(viin) iref_core xcore.sum xcore.vcm xcore.dump
 .endc
 .end

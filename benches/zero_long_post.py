@@ -18,12 +18,16 @@ def main():
     threshold = float(os.environ["SIGNOFF_DVDD"]) / 2
     table = read_channel(folder / "zero_long.txt")
     found = judged_conversions(table, threshold)
-    if not found or not found[-1].high_input:
-        sys.exit("zero_long: the last valid conversion is not the judged one at 10%")
-    zeros = [record for record in found[:-1] if not record.high_input]
+    # the judged conversion is the second one at 10% (the first is the priming one, which gives no
+    # valid); the deck may run on past it, with the sensor off again
+    high = [index for index, record in enumerate(found) if record.high_input]
+    if not high:
+        sys.exit("zero_long: no valid conversion at 10%")
+    judged = found[high[-1]]
+    zeros = [record for record in found[:high[-1]] if not record.high_input]
     if len(zeros) < ZERO_CONVERSIONS or any(abs(record.iin) > 1e-9 for record in zeros):
-        sys.exit(f"zero_long: {len(zeros)} zero-input conversions with the sensor off, {ZERO_CONVERSIONS} needed")
-    judged = found[-1]
+        sys.exit(f"zero_long: {len(zeros)} zero-input conversions with the sensor off before the judged one, "
+                 f"{ZERO_CONVERSIONS} needed")
     print(f"zero_long_error_lsb = {judged.code - judged.ideal:.4f}")
     print(f"zero_long_code = {judged.code}")
     print(f"zero_long_ideal = {judged.ideal:.3f}")
@@ -32,7 +36,9 @@ def main():
     print(f"zero_code_mean = {sum(record.code for record in zeros) / len(zeros):.4f}")
     # held levels before each run-up; the zero-input ones lie between the priming and the judged one
     phases = conversion.phases(table, threshold, PERIOD)
-    levels = held_levels(table, threshold, phases)[2:-1]
+    last = max(index for index, one in enumerate(phases)
+               if conversion.mean_over(table, "select", one.runup_start, one.runup_end) > 0.5)
+    levels = held_levels(table, threshold, phases)[2:last]
     step = lsb_volts(table, threshold, phases)
     print(f"held_span_lsb = {(max(levels) - min(levels)) / step:.4f}")
     print(f"held_drift_lsb = {(levels[-1] - levels[0]) / step:.4f}")

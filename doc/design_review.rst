@@ -37,8 +37,9 @@ do not. Figures are from the runs named in the README's results table and in doc
      - startup bench at every corner; power_up bench, rows power_up_late_avdd and power_up_dip (tt)
    * - R5
      - serious
-     - the figure is the mean of two successive conversions; the replica's sink is held at sum
-     - convert bench, rows conversion_typical and conversion_corners; replica_minus_sum_mv
+     - the figure is the mean of two successive conversions; Iref is read at the core's own sink
+       cascode (its drain current), so no replica sits at another voltage
+     - convert bench, rows conversion_typical and conversion_corners (iref_* and sum_v printed)
    * - R6
      - serious
      - strong-inversion long-L mirrors; trim stage of identical parallel units (now 88 fixed over
@@ -91,13 +92,16 @@ do not. Figures are from the runs named in the README's results table and in doc
    * - V3
      - serious
      - cmp, ready, clk, rst_n and run each load a kit gate at transistor level (the controller's
-       input stage, spice/controller_cosim.spice) and a wire load in the core
+       input stage, spice/controller_cosim.spice) and a wire load in the core; each of those gates
+       drives what the synthesised netlist hangs on it (190 fF on the clock root, 15 fF on the others)
      - every channel bench
    * - V4
      - serious
-     - gating, the shared detector, loads and a bench clock with a real source impedance
-     - not shown: runs still stop (runs/zero_stops_attempt1.txt, attempt2, attempt3); the rows
-       whose runs can stop are in signoff/pending with the evidence
+     - gating, the shared detector, loads on every controller input and output, and a bench clock
+       with a real source impedance
+     - not shown: runs still stop (runs/zero_stops_attempt1.txt to attempt4.txt); attempt 4 traced
+       the NaN to Newton's iterates in the kit's clock gate on a 2 ns step across a clock edge; the
+       rows whose runs can stop are in signoff/pending ('tool:') with that evidence
    * - V5
      - serious
      - trim span of +-15% of I0; rows of the project's own replace the step against the current it
@@ -133,9 +137,10 @@ do not. Figures are from the runs named in the README's results table and in doc
    * - W4
      - serious
      - decks end at their last judged conversion; fewer devices a time point (shared detector,
-       gating)
-     - README's CPU table; the 12-minute budget a run is not met by the convert, gain and drift runs
-       (signoff/pending, cpu_budget)
+       gating; no replica reference or kit buffers on the bench); trapezoidal integration, a third
+       fewer Newton iterations (runs/tolerance_trap.txt)
+     - README's CPU table; where a run is still above 12 CPU minutes it stands in signoff/pending
+       (cpu_budget)
    * - W5
      - minor
      - as V8

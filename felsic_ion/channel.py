@@ -14,7 +14,7 @@ RUNUP_CLOCKS = 64
 COLUMNS = {
     "clk": "clk", "xcore.up": "up", "xcore.dn": "dn", "xcore.vint": "vint", "valid": "valid", "ovr": "ovr",
     **{f"code{bit}": f"code{bit}" for bit in range(8)},
-    "i(viin)": "iin", "i(erep)": "erep", "xcore.sum": "sum", "rep_sink": "rep_sink", "xcore.vcm": "vcm",
+    "i(viin)": "iin", "iref_core": "iref", "xcore.sum": "sum", "xcore.vcm": "vcm",
     "xcore.dump": "dump", "select_v": "select",
 }
 
@@ -28,7 +28,6 @@ class Record:
     fractional: float | None
     high_input: bool
     sum_volts: float
-    replica_offset: float
     dump_offset: float
 
     @property
@@ -62,9 +61,9 @@ def judged_conversions(table, threshold):
             raise WaveformError(f"code {code} at {when:.4g} s, but dn was high for {last.clocks} clocks")
         start, end = last.runup_start, last.runup_end
         if last.rundown_start is not None:
-            iref = -conversion.mean_over(table, "erep", last.rundown_start, last.rundown_end)
+            iref = conversion.mean_over(table, "iref", last.rundown_start, last.rundown_end)
         else:
-            iref = -conversion.mean_over(table, "erep", start, end)
+            iref = conversion.mean_over(table, "iref", start, end)
         high = "select" in table and conversion.mean_over(table, "select", start, end) > 0.5
         sum_volts = conversion.mean_over(table, "sum", start, end)
         records.append(Record(
@@ -72,11 +71,10 @@ def judged_conversions(table, threshold):
             iin=conversion.mean_over(table, "iin", start, end), iref=iref,
             fractional=last.fractional, high_input=bool(high),
             sum_volts=sum_volts,
-            replica_offset=conversion.mean_over(table, "rep_sink", start, end) - sum_volts,
             dump_offset=conversion.mean_over(table, "dump", start, end) - sum_volts,
         ))
     if records and np.any([record.iref <= 0 for record in records]):
-        raise WaveformError("the replica's current has the wrong sign")
+        raise WaveformError("the reference's sink current has the wrong sign")
     return records
 
 

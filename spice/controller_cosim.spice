@@ -22,6 +22,16 @@ xinrst rst_in_b rst_n dvdd dvss sg13g2_inv_1
 xinrun run_in_b run dvdd dvss sg13g2_inv_1
 xincmp cmp_in_b cmp dvdd dvss sg13g2_inv_1
 xinready ready_in_b ready dvdd dvss sg13g2_inv_1
+* What those gates drive in the synthesised netlist (yosys on rtl/controller.sv with the kit's typical
+* Liberty: 49 sg13g2_dfrbpq_1 in 3,520 um2): the clock root drives the 49 flops' CLK pins, 49 x 2.77 fF
+* = 136 fF, and about 55 fF of tree wire; each other input reaches two or three gate inputs (2.9 fF
+* each) over about 7 fF of wire. Left unloaded, these outputs were the only nodes switching at every
+* clock edge with nothing but their own drains on them (doc/design-notes.md).
+xl_clk clk_in_b dvss cparasitic c=190f
+xl_rst rst_in_b dvss cparasitic c=15f
+xl_run run_in_b dvss cparasitic c=15f
+xl_cmp cmp_in_b dvss cparasitic c=15f
+xl_ready ready_in_b dvss cparasitic c=15f
 
 * OUTPUT BUFFERS
 xbup up up_raw dvdd dvss sg13g2_buf_1

@@ -55,6 +55,12 @@ xw_dn dn_hv avss cparasitic c=20f
 xw_rst rst_hv avss cparasitic c=15f
 xw_pre pre_hvb avss cparasitic c=10f
 xw_nodvdd nodvdd avss cparasitic c=30f
+* the level_up outputs that no block reads end in a short stub of their own, as drawn
+xw_clk_hvb clk_hvb avss cparasitic c=3f
+xw_up_hvb up_hvb avss cparasitic c=3f
+xw_dn_hvb dn_hvb avss cparasitic c=3f
+xw_rst_hvb rst_hvb avss cparasitic c=3f
+xw_pre_hv pre_hv avss cparasitic c=3f
 * dvdd side, level_down to the controller's first gates (their inputs are in the controller's netlist)
 xw_clk_lv clk avss cparasitic c=20f
 xw_cmp_lv cmp avss cparasitic c=10f

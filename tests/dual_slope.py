@@ -2,6 +2,9 @@
 
 import numpy as np
 
+from felsic_ion import conversion
+from felsic_ion.channel import COLUMNS
+
 PERIOD = 250e-9
 STEPS = 40                       # points a clock
 
@@ -54,3 +57,38 @@ def simulate(currents, iref=50e-9, cint=3.2e-12, vstart=1.5, vtrip=1.497, dvdd=1
     clk = (np.arange(len(time)) % STEPS) < STEPS // 2
     table = {"time": time, "clk": _logic(clk, dvdd), "up": _logic(up, dvdd), "dn": _logic(dn, dvdd), "vint": vint}
     return {name: values[:end] for name, values in table.items()}, codes
+
+
+def judged_table(currents, iref=50e-9, high=()):
+    """The ideal channel with the pins and currents that judged_conversions reads: a valid pulse of one
+    clock with the code one clock after each run-down (after the run-up where there is none), Iin per
+    conversion, the reference's current, and select high over the conversions whose index is in high."""
+    table, codes = simulate(currents, iref=iref)
+    time = table["time"]
+    found = conversion.phases(table, 0.6, PERIOD)
+    valid = np.zeros_like(time)
+    bits = {f"code{bit}": np.zeros_like(time) for bit in range(8)}
+    iin = np.zeros_like(time)
+    select = np.zeros_like(time)
+    for index, (one, code, current) in enumerate(zip(found, codes, currents)):
+        end = one.rundown_end if one.rundown_end is not None else one.runup_end
+        pulse = (time >= end + PERIOD) & (time < end + 2 * PERIOD)
+        valid[pulse] = 1.2
+        for bit in range(8):
+            bits[f"code{bit}"][pulse] = 1.2 * ((code >> bit) & 1)
+        iin[(time >= one.runup_start - PERIOD) & (time <= end)] = current
+        if index in high:
+            select[(time >= one.runup_start - PERIOD) & (time <= end + PERIOD)] = 1.0
+    extra = {"valid": valid, "ovr": np.zeros_like(time), "iin": iin, "iref": np.full_like(time, iref),
+             "sum": np.full_like(time, 1.5), "dump": np.full_like(time, 1.5), "vcm": np.full_like(time, 1.5),
+             "select": select}
+    return table | bits | extra, codes
+
+
+def write_channel(table, path):
+    """The table as ngspice's wrdata writes a channel deck's vectors, under the decks' names."""
+    names = {short: name for name, short in COLUMNS.items()}
+    columns = ["time"] + [short for short in table if short != "time"]
+    data = np.column_stack([table[short] for short in columns])
+    header = " ".join(["time"] + [names[short] for short in columns[1:]])
+    np.savetxt(path, data, fmt="%.10e", header=header, comments="")

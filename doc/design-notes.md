@@ -198,8 +198,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - Tolerances (V4): the one setting that had finished every run of a count on release 0.1,
   reltol=1e-4, stopped 3 of 20 zero runs on this circuit at about 1.8 times the CPU
   (runs/zero_stops_attempt3.txt), against 2 of 20 at the default (runs/zero_stops_attempt2.txt). It
-  is not kept, so the options stay method=gear xtrtol=7 and no fractional-code comparison against a
-  tighter run was needed; chgtol is not used.
+  is not kept; chgtol is not used. (Trap replaced gear later; see the last notes.)
 - The first planted circuit fault, the detector's forcing device with its source on avss, was not
   caught in the sign-off run of commit 29666ff: with dvdd up and an input high, the level_up's 4u/1u
   input device still drives out high against the stuck pull-down, so the clock passed; only outb
@@ -211,3 +210,60 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   through ngspice's transient fallback; vcm stayed within 42 mV of 1.5 V and vint within 50 mV of
   vcm there, so the bias was on and the margins (88.7 degrees worst) stand, but those two points are
   not Newton solutions from the nodesets.
+- Stops, attempt 4 (runs/zero_stops_attempt4.txt). The outputs of the controller's input stage
+  drove nothing but their own drains, so they now carry what the synthesised netlist would hang on
+  them (yosys on rtl/controller.sv with the kit's typical Liberty: 49 sg13g2_dfrbpq_1, so 136 fF of
+  clock pins and about 55 fF of wire on the clock root, 15 fF on each other input), and the level_up
+  outputs that no block reads end in 3 fF stubs. With those loads 2 of 30 zero runs still stopped
+  (ss_cold samples 2 and 7, both at the first time point of a rising clock edge in the reset hold).
+  A copy of the kit's psp103.va, compiled outside the project with a $strobe of any terminal voltage
+  above 20 V or any NaN, showed the mechanism in the stop at ss_cold sample 7: after the breakpoint
+  where the clock edge begins, ngspice tried one 2 ns step, the whole edge at once (a tenth of the
+  20 ns step before it). Within that step's 100 Newton iterations the latch nodes of the kit's clock
+  gate sg13g2_lgcp_1 went to hundreds and then thousands of volts, a device returned NaN, and every
+  retry with a shorter step started from that NaN. The same excursion ended in convergence at the
+  ends of earlier edges, in the clock gate, the clock's level_up and the comparator's latch. Drawing
+  each clock edge as eight segments (a breakpoint every 0.25 ns) carried that deck past its stop but
+  stopped another (tt sample 1 at 1.95 us, in the supply ramp), so the bench keeps the plain pulse.
+  The circuit's solution is sound at every stop; Newton without voltage limiting in the kit's PSP
+  model leaves it, at a latch, on a step that the simulator chose.
+- Iref now comes from the core's own reference: each channel deck saves the operating-point outputs
+  ids and idb of the reference's sink cascode (the device that delivers Iref to isink) and writes
+  their sum as iref_core. The replica reference on its own supply, with a mismatch draw of its own
+  and its sink held at sum by a controlled source, is gone, and so are the bench's kit buffers on
+  rst_n, run and the five trim pins (sources through 100 ohm and 1 kohm now). That is 61 of 353
+  devices a time point: a 40 us zero deck at tt (sample 1, schematic, with the loads above) took 70
+  to 74 CPU seconds against 91 before (this machine, 4 to 12 runs side by side). Removing devices
+  before the core changes the order of the seeded mismatch draw, so sample k of a row is a different
+  draw from sample k of earlier runs.
+- Drawn blocks in the channel. With both layout keys in felsic_ion.toml, the ota_loop bench's
+  run-up operating point failed at tt (gmin and source stepping, then ngspice's transient op into
+  the bias block's zero-current state). Bisected by hand on that deck: the OTA's extraction with the
+  comparator's schematic converged; the comparator's extraction failed, and converged once its
+  parasitic capacitors were taken out, which do not enter a DC solution but change the matrix and
+  its pivots. The junction areas that the extraction gives the dummies (up to 137 um2, named in an
+  earlier note) were not the cause: set to 1 um2 they changed nothing. With rshunt = 1e11 ohm in
+  place of 1e12 every state converged at tt and ss_cold, and at ff_hot the points that fell back to
+  the transient op kept the bias on (vcm within 42 mV of 1.5 V); 15 pA at sum against the 57.5 nA of
+  run-down. The extraction costs about 7% of CPU in the channel (the same 40 us deck: 69.9 s with the
+  schematics, 74.7 s with both extractions, side by side).
+- Tolerances, again (V4, W4; runs/tolerance_trap.txt). method=trap in place of gear, both with
+  xtrtol=7, cut the Newton iterations of a 40 us zero deck by a third (31,273 against 46,436; 61 CPU
+  seconds against 91) and its rejected time points from 2,203 to 1,232. On the convert bench at tt
+  the four fractional codes moved by 0.016 to 0.038 LSB against a run with gear and reltol=1e-4, within
+  the 0.05 LSB allowed, and over the same 20 zero runs (tt and ss_cold) trap stopped 1 against 2 with
+  gear (runs/zero_stops_attempt5.txt). The sign-off and the crossings now run with method=trap. With
+  it the shifters bench's highest output while dvdd is absent reads about 2 mV at the crossings, where
+  gear read a few uV: trap's lack of damping on a node held by a pull-down, far below the 0.3 V row.
+- make zero-long (R3, runs/zero_long_tt.txt, tt, nominal, gear, both drawn blocks extracted). After
+  the priming conversion and fifty zero-input conversions, the conversion at 10% read 26 against an
+  ideal 25.36 (+0.64 LSB for a single code), the zero-input codes were 0 to 2 (mean 0.32, the pedestal
+  of about 0.3 LSB a conversion coming out as a count now and then), vint's held level stayed within
+  1.68 LSB and ended 0.05 LSB from where it began: the net charge of a zero-input conversion does not
+  accumulate. The bench's post first failed because the deck runs on past the judged conversion; it
+  now judges the last conversion at 10%, with tests on an ideal channel.
+- Crossings with the comparator's decision time on its extraction (doc/crossings.md, make crossings):
+  9.2 to 12.6 ns against 80 ns. With gear the shifters bench stopped at one crossing (ss_cold with the
+  passives at bcs, 'timestep too small' at a clock edge on the bench's kit buffer); with trap every
+  crossing finished.
+
