@@ -29,8 +29,10 @@ do not. Figures are from the runs named in the README's results table and in doc
      - serious
      - designed pedestal: 1.95 fF cap_cmim precharged to avdd and shared onto sum in run-up; reset
        switch closed while idle; valid only after a run-down ended by a trip
-     - zero bench, row zero_pedestal (10 mismatch samples at tt); bench zero_long by `make
-       zero-long` is not run yet (zero_long_run in signoff/pending)
+     - zero bench, row zero_pedestal (10 mismatch samples at tt); `make zero-long`
+       (runs/zero_long_tt.txt): after fifty zero-input conversions vint's held level ended 0.05 LSB
+       from where it began, and the conversion at 10% read +0.64 LSB (tt, extracted OTA and
+       comparator)
    * - R4
      - serious
      - bias drives ready through a level_down; the controller holds reset for 80 clocks after ready
@@ -81,7 +83,7 @@ do not. Figures are from the runs named in the README's results table and in doc
      - serious
      - comparator clock gated by cmp_en through the kit's sg13g2_lgcp_1 at transistor level in the
        core; cmp_en from a rising-edge flop decoded two clocks ahead from state and dn
-     - convert bench codes at tt (+0.12, +0.53 LSB); CPU in doc/design-notes.md and the README; the
+     - convert bench codes at tt (+0.13, +0.53 LSB, CI run of d653635); CPU in the README; the
        controller bench's gate-timing case is open (logic_bench, release 0.3)
    * - V2
      - serious
@@ -99,7 +101,8 @@ do not. Figures are from the runs named in the README's results table and in doc
      - serious
      - gating, the shared detector, loads on every controller input and output, and a bench clock
        with a real source impedance
-     - not shown: runs still stop (runs/zero_stops_attempt1.txt to attempt4.txt); attempt 4 traced
+     - not shown: 3 of 44 channel runs stopped in the clean-clone CI run of d653635
+       (runs/zero_stops_attempt1.txt to attempt5.txt); attempt 4 traced
        the NaN to Newton's iterates in the kit's clock gate on a 2 ns step across a clock edge; the
        rows whose runs can stop are in signoff/pending ('tool:') with that evidence
    * - V5
@@ -121,7 +124,7 @@ do not. Figures are from the runs named in the README's results table and in doc
      - minor
      - none in the circuit yet: the figure is measured first
      - convert bench prints vcm_kickback_mv, the largest step of vcm at a decision edge in the 90%
-       run-downs (0.63 mV at tt, schematic)
+       run-downs (0.63 / 0.28 / 0.89 mV at tt / ss_cold / ff_hot, OTA and comparator extracted)
    * - W1
      - serious
      - cmp_en decoded two clocks ahead (see V1)
@@ -129,7 +132,7 @@ do not. Figures are from the runs named in the README's results table and in doc
    * - W2
      - serious
      - the detector's tap drives only its forcing device; a buffer on avdd drives the pull-downs
-     - shifters bench at ss_cold, 3.0 V, dvdd absent for 50 us: 2 uV (schematic)
+     - shifters bench at ss_cold, 3.0 V, dvdd absent for 50 us: 2.6 mV (schematic, method=trap)
    * - W3
      - serious
      - each step judged against I0 (1.0%) and against 50 nA (1.1%)
@@ -139,8 +142,8 @@ do not. Figures are from the runs named in the README's results table and in doc
      - decks end at their last judged conversion; fewer devices a time point (shared detector,
        gating; no replica reference or kit buffers on the bench); trapezoidal integration, a third
        fewer Newton iterations (runs/tolerance_trap.txt)
-     - README's CPU table; where a run is still above 12 CPU minutes it stands in signoff/pending
-       (cpu_budget)
+     - README's CPU table from the clean-clone CI run of d653635: every run within 12 minutes (the
+       slowest 676 s), .ci/run in 29 minutes
    * - W5
      - minor
      - as V8

@@ -266,4 +266,14 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   9.2 to 12.6 ns against 80 ns. With gear the shifters bench stopped at one crossing (ss_cold with the
   passives at bcs, 'timestep too small' at a clock edge on the bench's kit buffer); with trap every
   crossing finished.
+- The clean-clone CI run of commit d653635 (extracted OTA and comparator in every channel bench,
+  method=trap): .ci/run in 1754 s; every run within 12 minutes, the slowest the convert run at ff_hot
+  (676 s, 8 runs side by side on 8 cores); about 0.36 s a clock at rest and 0.85 s a run-down clock
+  at tt. 3 of 44 channel runs stopped (zero tt sample 7 at 7.95 us, gain at ff_hot at 9.7 us, power_up
+  at 246.5 us); the convert, drift and idd runs all finished, and every row they feed is met.
+- make seeds (runs/seeds_zero.txt; the zero bench on seed 2, 20 more mismatch samples a corner, OTA and
+  comparator extracted, method=trap; 175 CPU minutes, 24 minutes on 8 cores): 4 of 60 runs stopped
+  (tt 3, ss_cold 1, each at a rising clock edge, 12.70 to 58.70 us). Every run that finished read
+  zero_code 0; the pedestal read 0.25 to 0.42 LSB at tt, 0.28 to 0.45 at ss_cold and 0.29 to 0.44 at
+  ff_hot. A figure, not a gate: with the 30 runs of the sign-off, 5 of 90 zero runs stop.
 
