@@ -39,7 +39,8 @@ d653635, run by ../shared/ci-clean-clone as CI runs it (.ci/run exited 0 in 1754
 cores). In the channel benches the drawn OTA and comparator are simulated from their extraction
 (Magic, capacitance only) and every other block from its schematic (transistor-level netlists of the
 xschem leaves), with method=trap; signoff's tables label such a mixed netlist "schematic". The
-commit after d653635 changes only this README, signoff/pending, doc/ and runs/.
+commits after d653635 change only this README, signoff/pending, doc/, runs/ and the header line that
+`make seeds` writes; a clean-clone run of 25e14f9 exited 0 in 1650 s with the same figures and stops.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
