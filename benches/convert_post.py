@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from felsic_ion import conversion  # noqa: E402
-from felsic_ion.channel import PERIOD, judged_conversions, read_channel  # noqa: E402
+from felsic_ion.channel import PERIOD, high_input, judged_conversions, read_channel  # noqa: E402
 
 
 def main():
@@ -40,7 +40,7 @@ def main():
     # run-downs, where vcm is the comparator's trip reference
     high = [one for one in conversion.fractional_codes(table, dvdd / 2, PERIOD)
             if one.rundown_end is not None
-            and conversion.mean_over(table, "select", one.runup_start, one.runup_end) > 0.5]
+            and high_input(table, one)]
     if not high:
         sys.exit("convert: no run-down at 90% of full scale for the kickback")
     step = max(conversion.kickback(table, dvdd / 2, one.rundown_start, one.rundown_end) for one in high)

@@ -47,6 +47,11 @@ def read_channel(path, optional=("select",)):
     return table
 
 
+def high_input(table, phase):
+    """Whether the bench held the sensor at its high input (select above one half) over the run-up."""
+    return "select" in table and conversion.mean_over(table, "select", phase.runup_start, phase.runup_end) > 0.5
+
+
 def judged_conversions(table, threshold):
     """Every conversion that ended in a valid pulse, in order."""
     phases = conversion.fractional_codes(table, threshold, PERIOD)
@@ -64,12 +69,11 @@ def judged_conversions(table, threshold):
             iref = conversion.mean_over(table, "iref", last.rundown_start, last.rundown_end)
         else:
             iref = conversion.mean_over(table, "iref", start, end)
-        high = "select" in table and conversion.mean_over(table, "select", start, end) > 0.5
         sum_volts = conversion.mean_over(table, "sum", start, end)
         records.append(Record(
             code=code, ovr=ovr,
             iin=conversion.mean_over(table, "iin", start, end), iref=iref,
-            fractional=last.fractional, high_input=bool(high),
+            fractional=last.fractional, high_input=high_input(table, last),
             sum_volts=sum_volts,
             dump_offset=conversion.mean_over(table, "dump", start, end) - sum_volts,
         ))
