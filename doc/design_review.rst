@@ -104,7 +104,7 @@ do not. Figures are from the runs named in the README's results table and in doc
      - not shown: 3 of 44 channel runs stopped in the clean-clone CI run of d653635
        (runs/zero_stops_attempt1.txt to attempt5.txt); attempt 4 traced
        the NaN to Newton's iterates in the kit's clock gate on a 2 ns step across a clock edge; the
-       rows whose runs can stop are in signoff/pending ('tool:') with that evidence
+       rows whose runs can stop are in signoff/pending ('unmet:') with that evidence
    * - V5
      - serious
      - trim span of +-15% of I0; rows of the project's own replace the step against the current it

@@ -45,10 +45,10 @@ commits after d653635 change only this README, signoff/pending, doc/, runs/ and 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
 | conversion: mean code of two conversions minus 64 Iin/Iref, at 10% and 90% | ±1.5 LSB | +0.13, +0.53 / +0.42, +0.33 / +0.39, -0.07 | tt / ss_cold / ff_hot | convert bench, extracted OTA and comparator |
-| gain error, fractional codes at 10% and 90%, trim by a search of the reference alone | ±1.5% | -0.28 / +0.13; run at ff_hot stopped, so no row figure | tt / ss_cold | gain bench, extracted OTA and comparator; open (tool) |
+| gain error, fractional codes at 10% and 90%, trim by a search of the reference alone | ±1.5% | -0.28 / +0.13; run at ff_hot stopped, so no row figure | tt / ss_cold | gain bench, extracted OTA and comparator; open (unmet: runs stop) |
 | gain drift from the 27 C trim, -40 C and 85 C | ±4% | -0.82, +1.08 / -0.85, +1.12 / -0.94, +1.08 | tt / ss_cold / ff_hot | drift bench, extracted OTA and comparator |
-| zero code, zero input after zero input, 10 mismatch samples a corner | ≤ 2 LSB | 0 in the 29 runs that finished; tt sample 7 stopped | all three | zero bench, extracted OTA and comparator; open (tool) |
-| net charge of a zero-input conversion (own row, R3, S1) | 0.1 to 0.5 LSB | 0.26 to 0.37 (9 of 10 samples at tt; sample 7 stopped); ss_cold 0.27 to 0.40, ff_hot 0.30 to 0.40 (not judged) | tt | zero bench, extracted OTA and comparator; open (tool) |
+| zero code, zero input after zero input, 10 mismatch samples a corner | ≤ 2 LSB | 0 in the 29 runs that finished; tt sample 7 stopped | all three | zero bench, extracted OTA and comparator; open (unmet: runs stop) |
+| net charge of a zero-input conversion (own row, R3, S1) | 0.1 to 0.5 LSB | 0.26 to 0.37 (9 of 10 samples at tt; sample 7 stopped); ss_cold 0.27 to 0.40, ff_hot 0.30 to 0.40 (not judged) | tt | zero bench, extracted OTA and comparator; open (unmet: runs stop) |
 | analog supply current, mean over a conversion at 50% | ≤ 60 uA | 30.8 uA | tt | idd bench, extracted OTA and comparator |
 | integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 90.3 / 92.2 / 87.3 | tt / ss_cold / ff_hot | ota_loop bench, extracted OTA and comparator |
 | vint from vcm, and vcm from 1.5 V, at the loop bench's operating points (own rows, R7, V6) | ≤ 50 mV, ≤ 100 mV | 0.09 to 3.85 mV; 9.6 to 54.4 mV | all three | ota_loop bench, extracted OTA and comparator |
@@ -63,7 +63,7 @@ commits after d653635 change only this README, signoff/pending, doc/, runs/ and 
 | LU.b and wide-metal spacing on both drawn blocks (own rows) | ≤ 20 um; margin ≥ 0 | 6.2 and 2.8 um; margins 0.98 um and more | drawn geometry | layout_rules bench, layout |
 | OTA open-loop DC gain (own row, signoff/integrator_ota.toml) | ≥ 80 dB | 112.6 / 114.2 / 110.6 | tt / ss_cold / ff_hot | ota_dc_gain bench, extracted |
 | comparator decision for 1 mV with its level_down (own row, signoff/comparator.toml) | ≤ 80 ns | 10.5 / 11.8 / 10.3 | tt / ss_cold / ff_hot | cmp_decision bench, extracted |
-| first valid code after a late avdd, and after an avdd dip (own rows, R4) | ±1.5 LSB | run stopped at 246.5 us | tt | power_up bench, extracted OTA and comparator; open (tool) |
+| first valid code after a late avdd, and after an avdd dip (own rows, R4) | ±1.5 LSB | run stopped at 246.5 us | tt | power_up bench, extracted OTA and comparator; open (unmet: runs stop) |
 
 Both drawn blocks pass the kit's DRC with zero errors and match in LVS (signoff/integrator_ota.toml,
 signoff/comparator.toml; 8,381 and 1,836 um2). The convert bench prints the largest step of vcm at a
@@ -83,7 +83,7 @@ met every row at the four crossings, the comparator's decision time on its extra
 too small' after a NaN in Newton's solution: zero-bench sample 7 at tt, the gain run at ff_hot and the
 power-up run. Five recorded attempts (runs/zero_stops_attempt1.txt to attempt5.txt) and the evidence
 in doc/design-notes.md (Newton's iterates in the kit's clock gate on a 2 ns step across a clock edge)
-point at the simulator, so those rows stand in signoff/pending as 'tool:' rows, and CI prints every
+point at the simulator, not at signoff, so those rows stand in signoff/pending as 'unmet:', and CI prints every
 zero-bench run's figures or stop beside the sign-off.
 
 ![convert bench at ss_cold](doc/convert_ss_cold.png)
