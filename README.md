@@ -39,8 +39,9 @@ d653635, run by ../shared/ci-clean-clone as CI runs it (.ci/run exited 0 in 1754
 cores). In the channel benches the drawn OTA and comparator are simulated from their extraction
 (Magic, capacitance only) and every other block from its schematic (transistor-level netlists of the
 xschem leaves), with method=trap; signoff's tables label such a mixed netlist "schematic". The
-commits after d653635 change only this README, signoff/pending, doc/, runs/ and the header line that
-`make seeds` writes; a clean-clone run of 25e14f9 exited 0 in 1650 s with the same figures and stops.
+commits after d653635 change this README, signoff/pending, doc/, runs/, the header line that
+`make seeds` writes, and one helper of the post-processing (channel.high_input, same output); clean-clone
+runs of 25e14f9 (1650 s) and 72e37f7 (1628 s) exited 0 with the same figures and stops.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
