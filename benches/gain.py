@@ -2,7 +2,7 @@
 
 The trim tool does not exist yet. Until it does, the trim code is the one whose reference current,
 simulated for the reference alone at 27 C with the corner's process and supplies, lies nearest
-50 nA (benches/trim_search.spice, felsic_ion.trim). The whole channel then converts at 10%
+50 nA (benches/trim_search.spice, felsic_ion.trim_search). The whole channel then converts at 10%
 (priming and one judged conversion) and at 90% of full scale (benches/gain_channel.spice), and
 
     gain = (frac(90%) - frac(10%)) / (64 (I90 - I10))          codes per ampere
@@ -36,7 +36,7 @@ sys.path.insert(0, str(ROOT))
 
 from felsic_ion.channel import judged_conversions, read_channel  # noqa: E402
 from felsic_ion.gain import gain, gain_error  # noqa: E402
-from felsic_ion.trim import nearest_code, read_search, steps  # noqa: E402
+from felsic_ion.trim_search import nearest_code, read_search, steps  # noqa: E402
 from felsic_ion.waveform import WaveformError  # noqa: E402
 
 SEARCH_TEMP = 27

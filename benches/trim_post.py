@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from felsic_ion.trim import nearest_code, read_resistor, read_search, span_figures  # noqa: E402
+from felsic_ion.trim_search import nearest_code, read_resistor, read_search, span_figures  # noqa: E402
 from felsic_ion.waveform import WaveformError  # noqa: E402
 
 

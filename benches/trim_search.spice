@@ -1,7 +1,7 @@
 felsic-ion trim search: the reference alone at every trim code
 * Iref of the reference alone for each of the 32 codes, printed as "trim_search CODE AMPERES"
 * lines, and the current of a copy of its resistor at 0.5 V as "trim_resistor AMPERES";
-* felsic_ion.trim reads them and takes the code nearest 50 nA. Bench trim_range runs it with
+* felsic_ion.trim_search reads them and takes the code nearest 50 nA. Bench trim_range runs it with
 * mismatch at each process corner (27 C); benches/gain.py runs it at 27 C as the stand-in for the
 * trim tool until that exists.
 

@@ -1,6 +1,6 @@
 import pytest
 
-from felsic_ion.trim import nearest_code, read_resistor, read_search, span_figures, steps
+from felsic_ion.trim_search import nearest_code, read_resistor, read_search, span_figures, steps
 from felsic_ion.waveform import WaveformError
 
 
