@@ -7,11 +7,12 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/controller_cosim.so
 RTL := rtl/controller.sv rtl/controller_cosim.v
+MODEL := build/model/conversions.vvp
 
-.PHONY: all netlists layouts cosim test convert zero-long seeds crossings clean
+.PHONY: all netlists layouts cosim model flow test convert zero-long seeds crossings clean
 .NOTPARALLEL:
 
-all: netlists layouts cosim
+all: netlists layouts cosim model
 
 netlists: $(NETLISTS)
 
@@ -36,6 +37,17 @@ $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../rtl/controller_cosim.v ../../rtl/controller.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen built no $@"; exit 1; }
+
+# The channel's real-number model around the controller, compiled with Icarus
+model: $(MODEL)
+
+$(MODEL): model/conversions_tb.sv model/felsic_ion_model.sv rtl/controller.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+# The controller through the kit's stock OpenROAD flow (ORFS); its figures on stdout
+flow:
+	sh flow/run.sh
 
 # Installs what the project imports (requirements.txt) for this user, then runs the tests
 test:

@@ -7,8 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from felsic_ion import conversion  # noqa: E402
-from felsic_ion.channel import PERIOD, held_levels, high_input, judged_conversions, lsb_volts, read_channel  # noqa: E402
+from felsic_ion.channel import held_wander, judged_conversions, read_channel  # noqa: E402
 
 ZERO_CONVERSIONS = 50
 
@@ -34,13 +33,9 @@ def main():
     print(f"zero_conversions = {len(zeros)}")
     print(f"zero_code_max = {max(record.code for record in zeros)}")
     print(f"zero_code_mean = {sum(record.code for record in zeros) / len(zeros):.4f}")
-    # held levels before each run-up; the zero-input ones lie between the priming and the judged one
-    phases = conversion.phases(table, threshold, PERIOD)
-    last = max(index for index, one in enumerate(phases) if high_input(table, one))
-    levels = held_levels(table, threshold, phases)[2:last]
-    step = lsb_volts(table, threshold, phases)
-    print(f"held_span_lsb = {(max(levels) - min(levels)) / step:.4f}")
-    print(f"held_drift_lsb = {(levels[-1] - levels[0]) / step:.4f}")
+    span, drift = held_wander(table, threshold)
+    print(f"held_span_lsb = {span:.4f}")
+    print(f"held_drift_lsb = {drift:.4f}")
 
 
 if __name__ == "__main__":

@@ -18,8 +18,9 @@ do not. Figures are from the runs named in the README's results table and in doc
    * - R1
      - serious
      - dn is the only flop that samples cmp; the counter counts dn-high clocks (rtl/controller.sv)
-     - convert bench at every corner; the controller's bench with cmp inside the setup window is
-       open (felsic_ion:spec:logic_bench, release 0.3)
+     - convert bench at every corner; the controller's bench around the model (row logic_bench,
+       logic/controller_tb.sv) moves cmp 2 ps before and after the rising edge: the count stays
+       the clocks dn was high and the residue carries the late clock
    * - R2
      - serious
      - crossings at a common level 2 LSB below the lower held level, interpolated at the sampling
@@ -73,18 +74,21 @@ do not. Figures are from the runs named in the README's results table and in doc
    * - S2
      - serious
      - the trim tool measures at code 31 and refuses any reading with ovr set
-     - not built: trim_tool in signoff/pending (release 0.3)
+     - felsic_ion/trim.py and tests/test_trim.py (code 31 only, ovr refused, swapped and garbled
+       records refused, Iref 12% low within 0.5%); the gain and drift benches take their code from
+       it on the corner's model
    * - S3
      - minor
      - valid is a one-clock pulse per completed conversion; the first run-down after reset primes
-     - convert and zero benches read codes at valid pulses; the controller's bench is open
-       (logic_bench, release 0.3)
+     - convert and zero benches read codes at valid pulses; the controller's bench checks one valid
+       a conversion, none before a trip-ended run-down and none after a time-out (logic_bench)
    * - V1
      - serious
      - comparator clock gated by cmp_en through the kit's sg13g2_lgcp_1 at transistor level in the
        core; cmp_en from a rising-edge flop decoded two clocks ahead from state and dn
      - convert bench codes at tt (+0.13, +0.53 LSB, CI run of d653635); CPU in the README; the
-       controller bench's gate-timing case is open (logic_bench, release 0.3)
+       controller's bench checks a gated pulse in the last run-up clock and every run-down clock
+       and none elsewhere (logic_bench)
    * - V2
      - serious
      - one dvdd-present detector (xschem/dvdd_detect.sch) with one pull-down in each level_up
@@ -128,7 +132,7 @@ do not. Figures are from the runs named in the README's results table and in doc
    * - W1
      - serious
      - cmp_en decoded two clocks ahead (see V1)
-     - convert bench codes; controller bench case open (logic_bench)
+     - convert bench codes; the controller's bench's gate-timing case (logic_bench)
    * - W2
      - serious
      - the detector's tap drives only its forcing device; a buffer on avdd drives the pull-downs

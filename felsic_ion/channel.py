@@ -83,29 +83,41 @@ def judged_conversions(table, threshold):
 
 
 def _held_level(table, falling, start):
-    """vint at the last sampling edge before start."""
+    """vint - sum at the last sampling edge before start."""
     before = falling[falling < start]
     if not len(before):
         raise WaveformError(f"no sampling edge before the run-up at {start:.4g} s")
-    return float(np.interp(before[-1], table["time"], table["vint"]))
+    return float(np.interp(before[-1], table["time"], conversion.integrator(table)))
 
 
 def held_levels(table, threshold, phases):
-    """vint at the last sampling edge before each run-up, when the previous conversion is complete."""
+    """vint - sum at the last sampling edge before each run-up, when the previous conversion is complete."""
     falling = conversion.clock_edges(table, threshold, False)
     return [_held_level(table, falling, one.runup_start) for one in phases]
 
 
 def lsb_volts(table, threshold, phases):
-    """vint's rise over one clock of run-down, from the longest run-down in the table."""
+    """The rise of vint - sum over one clock of run-down, from the longest run-down in the table."""
     longest = max((one for one in phases if one.clocks >= 4), key=lambda one: one.clocks, default=None)
     if longest is None:
         raise WaveformError("no run-down of four clocks or more to take the slope from")
     falling = conversion.clock_edges(table, threshold, False)
     inside = falling[(falling > longest.rundown_start) & (falling < longest.rundown_end)]
     first, last = inside[1], inside[-2]
-    rise = np.interp(last, table["time"], table["vint"]) - np.interp(first, table["time"], table["vint"])
+    charge = conversion.integrator(table)
+    rise = np.interp(last, table["time"], charge) - np.interp(first, table["time"], charge)
     return float(rise / ((last - first) / PERIOD))
+
+
+def held_wander(table, threshold):
+    """(span, drift) in LSB of vint's held level before the run-ups from the third on to the one before
+    the last run-up at the high input: the zero-input conversions that follow a priming one at the
+    high input and lead up to a judged one there."""
+    phases = conversion.phases(table, threshold, PERIOD)
+    last = max(index for index, one in enumerate(phases) if high_input(table, one))
+    levels = held_levels(table, threshold, phases)[2:last]
+    step = lsb_volts(table, threshold, phases)
+    return (max(levels) - min(levels)) / step, (levels[-1] - levels[0]) / step
 
 
 def pedestals(table, threshold):

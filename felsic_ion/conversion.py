@@ -1,8 +1,10 @@
 """Conversions read from a transient of the channel: phases, codes and the fractional code.
 
 The fractional code follows the charge balance between two run-downs. Both run-downs are cut at
-one common level of vint that each passes while the reference is on sum, each crossing found by
-linear interpolation between vint at the comparator's sampling (falling) clock edges:
+one common level of the integrator's voltage, vint - sum (the charge on Cint: vcm, and sum with it,
+moves by a millivolt or two as the loads on the bias change), that each passes while the reference
+is on sum, each crossing found by linear interpolation between its values at the comparator's
+sampling (falling) clock edges:
 
     frac_n = (t_c,n - t_rd,n + t_off,m - t_c,m) / T
 
@@ -28,6 +30,13 @@ class Conversion:
     rundown_end: float | None = None      # clock edge that lowered dn
     clocks: int = 0                       # clocks with dn high
     fractional: float | None = None
+
+
+def integrator(table):
+    """vint - sum, the charge on Cint over Cint, at each row."""
+    if "sum" not in table:
+        raise WaveformError("no sum column: the integrator's voltage is vint - sum")
+    return table["vint"] - table["sum"]
 
 
 def crossings(time, value, level, rising):
@@ -86,29 +95,29 @@ def phases(table, threshold, period):
 
 
 def held_level(table, threshold, conversion, period):
-    """vint at the first sampling edge after the run-down ends."""
+    """vint - sum at the first sampling edge after the run-down ends."""
     falling = clock_edges(table, threshold, False)
     after = falling[falling > conversion.rundown_end]
     if not len(after):
         raise WaveformError("no sampling edge after the run-down")
-    return float(np.interp(after[0], table["time"], table["vint"]))
+    return float(np.interp(after[0], table["time"], integrator(table)))
 
 
 def passes(table, threshold, conversion, level):
-    """Whether vint, sampled at the sampling edges inside the run-down, starts below level and ends above it."""
+    """Whether vint - sum, sampled at the sampling edges inside the run-down, starts below level and ends above it."""
     falling = clock_edges(table, threshold, False)
     inside = falling[(falling > conversion.rundown_start) & (falling < conversion.rundown_end)]
     if len(inside) < 2:
         return False
-    samples = np.interp(inside, table["time"], table["vint"])
+    samples = np.interp(inside, table["time"], integrator(table))
     return bool(samples[0] < level <= samples[-1])
 
 
 def level_crossing(table, threshold, conversion, level):
-    """When vint passes level upward inside the run-down, between two sampling edges."""
+    """When vint - sum passes level upward inside the run-down, between two sampling edges."""
     falling = clock_edges(table, threshold, False)
     inside = falling[(falling > conversion.rundown_start) & (falling < conversion.rundown_end)]
-    samples = np.interp(inside, table["time"], table["vint"])
+    samples = np.interp(inside, table["time"], integrator(table))
     for at in range(len(inside) - 1):
         if samples[at] < level <= samples[at + 1]:
             share = (level - samples[at]) / (samples[at + 1] - samples[at])

@@ -1,6 +1,6 @@
 """The channel's gain from the fractional codes of two conversions.
 
-    gain = (frac_high - frac_low) / (runup (I_high - I_low))     codes per ampere
+    gain = (frac_high - frac_low) / (runup (I_high - I_low))     ideally 1 / Iref
     gain error = gain Iref_nominal - 1
 
 Offsets and the pedestal add to both codes alike and cancel in the difference.

@@ -55,7 +55,8 @@ def simulate(currents, iref=50e-9, cint=3.2e-12, vstart=1.5, vtrip=1.497, dvdd=1
             clock += 1
     end = clock * STEPS
     clk = (np.arange(len(time)) % STEPS) < STEPS // 2
-    table = {"time": time, "clk": _logic(clk, dvdd), "up": _logic(up, dvdd), "dn": _logic(dn, dvdd), "vint": vint}
+    table = {"time": time, "clk": _logic(clk, dvdd), "up": _logic(up, dvdd), "dn": _logic(dn, dvdd), "vint": vint,
+             "sum": np.full_like(time, 1.5)}
     return {name: values[:end] for name, values in table.items()}, codes
 
 

@@ -34,6 +34,24 @@ def test_counted_codes_carry_the_residue():
     assert sum(codes[1:]) == pytest.approx(4 * 25.6, abs=1.0)
 
 
+def test_vcm_moving_under_vint_and_sum_leaves_the_fractional_code():
+    table, _ = simulate([20e-9, 20e-9, 180e-9], vtrip=1.497)
+    still = fractional(table)
+    wobble = 2e-3 * np.sin(table["time"] / 7e-6)
+    table["vint"] = table["vint"] + wobble
+    table["sum"] = table["sum"] + wobble
+    assert fractional(table)[1:] == pytest.approx(still[1:], abs=1e-3)
+    table["sum"] = table["sum"] - wobble
+    assert fractional(table)[1:] != pytest.approx(still[1:], abs=0.05)
+
+
+def test_no_sum_column_fails():
+    table, _ = simulate([20e-9, 20e-9])
+    del table["sum"]
+    with pytest.raises(WaveformError):
+        fractional(table)
+
+
 def test_a_wrong_clock_period_is_caught():
     table, _ = simulate([20e-9, 180e-9])
     with pytest.raises(WaveformError):

@@ -1,0 +1,62 @@
+"""Model against transistors at one corner: the model's parameters from block runs at the corner, then
+the channel's fractional codes at 10%, 50% and 90% of full scale from the model and from the
+transistors (benches/model_channel.spice, trim code 16), the model fed the currents that the
+transistors' sensor gave over each run-up.
+
+    python3 benches/model.py      model_error_lsb: model minus transistors, one line for each input
+
+A command bench of signoff: $SIGNOFF_HEADER and $SIGNOFF_NETLIST go in front of each deck, and each
+run works in $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from felsic_ion import model  # noqa: E402
+from felsic_ion.channel import judged_conversions, read_channel  # noqa: E402
+from felsic_ion.spice import BenchError, bench_deck, deck, run_ngspice  # noqa: E402
+from felsic_ion.waveform import WaveformError  # noqa: E402
+
+TRIM_CODE = 16
+INPUTS = ("10", "50", "90")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = os.environ["SIGNOFF_NETLIST"]
+    vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
+
+    parameters, figures = model.characterise(folder / "blocks", header, cells, vdd, dvdd, TRIM_CODE)
+    model.write_parameters(folder / "model_parameters.txt", parameters)
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    print(f"cmp_offset_mv = {parameters['cmp_offset'] * 1e3:.4f}")
+    print(f"cmp_delay_ns = {parameters['cmp_delay'] * 1e9:.3f}")
+    print(f"cint_pf = {parameters['cint'] * 1e12:.4f}")
+
+    run_ngspice(folder / "channel", "channel",
+                deck(bench_deck("model_channel.spice"), header, cells, f".param trim_code={TRIM_CODE}"))
+    transistors = judged_conversions(read_channel(folder / "channel/channel.txt"), dvdd / 2)
+    if len(transistors) != len(INPUTS):
+        raise BenchError(f"{len(transistors)} valid conversions from the transistors, {len(INPUTS)} expected")
+    if any(record.fractional is None or record.ovr for record in transistors):
+        raise BenchError("a judged conversion of the transistors has no fractional code, or is over range")
+
+    currents = [transistors[0].iin] + [record.iin for record in transistors]
+    models = model.run(folder / "model", folder / "model_parameters.txt", TRIM_CODE, currents)
+    for share, ours, theirs in zip(INPUTS, models, transistors):
+        print(f"iin_{share}_na = {theirs.iin * 1e9:.4f}")
+        print(f"frac_transistors_{share} = {theirs.fractional:.4f}")
+        print(f"frac_model_{share} = {ours.fractional:.4f}")
+        print(f"model_error_lsb = {ours.fractional - theirs.fractional:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveformError, KeyError, ValueError, OSError) as error:
+        sys.exit(f"model.py: {error}")

@@ -1,0 +1,57 @@
+"""ngspice runs of a command bench: decks built from a template, signoff's header and the cells."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Lines of an ngspice log that void its results (as signoff reads a deck's log).
+FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"Timestep too small|no such command|Unable to open input file|Message: .*(failed to|cannot open)", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def at_temperature(header, temp):
+    """The header with its .temp card set to temp."""
+    text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
+    if count != 1:
+        raise BenchError(f"the header has {count} .temp cards, one expected")
+    return text
+
+
+def expanded(text):
+    """The text with each .include of a project file ($ROOT/...) read in, and $ROOT written out."""
+    def read_in(match):
+        return expanded((ROOT / match[1]).read_text())
+    return re.sub(r"(?m)^\.include\s+\$ROOT/(\S+)\s*$", read_in, text).replace("$ROOT", str(ROOT))
+
+
+def run_ngspice(folder, name, text):
+    """Write and run one deck in its own folder; its standard output, or BenchError if the run failed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(expanded(text) + "\n.end\n")
+    # stderr apart: its notes (gmin stepping) otherwise land inside the echoed lines that are read
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=errors)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    notes = (folder / f"{name}.err").read_text(errors="replace")
+    if done.returncode != 0 or (failed := FAILED.search(text) or FAILED.search(notes)):
+        reason = failed.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {folder / name}.sp: {reason}")
+    return text
+
+
+def deck(template, header, cells, extra=""):
+    """A deck: the template's title, the header, the cells, extra cards, then the template's body."""
+    title, body = template.split("\n", 1)
+    return f"{title}\n{header}\n.include {cells}\n{extra}\n{body}"
+
+
+def bench_deck(name):
+    """A deck template under benches/, without its .end card."""
+    return (ROOT / "benches" / name).read_text().replace("\n.end\n", "\n")

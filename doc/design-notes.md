@@ -277,3 +277,56 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   zero_code 0; the pedestal read 0.25 to 0.42 LSB at tt, 0.28 to 0.45 at ss_cold and 0.29 to 0.44 at
   ff_hot. A figure, not a gate: with the 30 runs of the sign-off, 5 of 90 zero runs stop.
 
+
+## Release 0.3: model, trim tool, controller bench and flow
+- The real-number model (model/felsic_ion_model.sv) wraps rtl/controller.sv itself. Between clock
+  edges vint moves by (Iref dn - Iin up) T / Cint, a pedestal packet leaves sum as each run-up begins,
+  and the comparator samples vint against vcm plus its offset at the gated clock's falling edge, with
+  its delay. Its parameters come from three block runs at the corner (felsic_ion/model.py): the
+  reference alone at every trim code (benches/trim_search.spice), the integrator with the steering,
+  reference, dump buffer, bias and level_ups through two zero-input conversions and a run-down of 8
+  clocks (benches/model_pedestal.spice: Cint, vcm, pedestal), and the comparator with its level_down
+  (benches/model_comparator.spice: trip point and delay). The model writes the channel benches' table,
+  so its fractional codes come from the same code as the transistors'.
+- The pedestal block run first read vint alone and gave 0.74 and 0.11 LSB for two conversions in a
+  row. vcm, and sum with it, moves by about a millivolt as the dump buffer's load steps at the ends of
+  run-up and run-down and recovers over some 30 clocks, and vint follows. The charge on Cint is
+  vint - sum: read so, the two conversions give 0.47 and 0.38 LSB at tt, and the second (after a
+  zero-input conversion, as the zero_pedestal row defines it) is the model's parameter. A first
+  version with three run-down clocks a conversion held vint 10 to 20 mV above sum, where the reset
+  switch leaks more than at the few millivolts that the channel holds; one clock a conversion keeps
+  it there.
+- The comparator block run first stepped inp to 1 mV below inn after twenty decisions above: that
+  decision still read high. The steps at 1 mV now come first, as in benches/cmp_decision.spice, and
+  the trip point comes from a rising ramp, as vint meets it in a run-down (-0.13 mV at tt). Through
+  the 10 kohm of benches/cmp_decision.spice the inputs sat 0.5 to 1.1 mV from their sources, from the
+  comparator's own input current each clock; this run feeds them through 100 ohm.
+- The first model compared vint in a process of its own at the falling edge, which Icarus ran before
+  the integrator's step at that edge, so the comparator decided on vint half a clock old (found by the
+  controller's bench). The decision is now taken in the integrator's step. The fractional codes did
+  not move (they follow the charge balance), the integer codes moved by one where a trip fell in that
+  half clock.
+- Model against transistors (bench model, trim code 16, the model fed the currents that the sensor
+  gave over each run-up; signoff sim at tt, OTA and comparator extracted): +0.09, +0.08 and +0.07 LSB
+  at 10%, 50% and 90% of full scale. The model holds no leakage, no vcm movement and no charge
+  injection beyond the pedestal block run, so its INL is zero by construction; the INL row reads the
+  model, as the specification words it.
+- The trim tool (felsic_ion/trim.py) takes the gain at trim code 31 from two records of 32 conversions
+  and picks the code nearest 64 / 50 nA through the reference's law Iref(code) = Iref(31)(88 + code)/119.
+  On the model at tt it chose code 15 and predicted -0.27%; the channel in transistors at that code
+  read -0.28% (bench gain, extracted OTA and comparator).
+- The trim tool on the model at each corner is checked against the model's own gain with the row
+  trim_model_gain (bench inl): half the largest trim step plus 0.2% for the law. The planted fault
+  tests/faults/reference_trim_bit3_units.patch draws trim bit 3 with four unit fingers: Iref no longer
+  follows the law, and at tt the tool's code left the model's gain at -3.10% (signoff sim inl on a
+  patched copy). The first INL sweep began at 1% of full scale and, with that fault, lost the second
+  conversion's fractional code: a run-down of two or three clocks does not pass the common level
+  (felsic_ion.conversion). The sweep runs from 4% to 99%.
+- The ngspice runs of the command benches (felsic_ion/spice.py) keep stderr in a file of their own:
+  at ss_cold the reference's operating point at code 26 needed gmin stepping, whose note landed inside
+  an echoed line of the trim search and voided the run.
+- The controller's bench (logic/controller_tb.sv) runs around the model and checks every clock with
+  a scoreboard from the architecture. A one-clock-short hold stays inside the synchronisers' two
+  clocks of allowance and is not caught; every other slip tried on a copy was. The kit's stock
+  OpenROAD flow (flow/) routes the controller with no violation; hold slack is thin at the fast
+  corner (0.10 ns, the repair margin, on rst_n's removal path).
