@@ -26,8 +26,6 @@ $SIGNOFF_NETLIST (the cells) go in front of each deck, and each run works in $SI
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -47,16 +45,9 @@ def trimmed_code(folder, header, cells, vdd, dvdd):
     """(trim code, the model's parameters at 27 C): the trim tool on the records of the corner's model."""
     parameters, _ = model.characterise(folder / "blocks", header, cells, vdd, dvdd, temp=TRIM_TEMP)
     model.write_parameters(folder / "model_parameters.txt", parameters)
-    low, high = model.trim_records(folder / "model", folder / "model_parameters.txt")
-    done = subprocess.run([sys.executable, "-m", "felsic_ion.trim", str(low), str(high)],
-                          cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BenchError(f"the trim tool refused the model's records: {done.stderr.strip()}")
-    print(done.stdout.strip())
-    found = re.search(r"(?m)^trim_code = (\d+)$", done.stdout)
-    if not found:
-        raise BenchError("the trim tool printed no trim_code")
-    return int(found[1]), parameters
+    code, printed = model.trimmed(folder / "model", folder / "model_parameters.txt")
+    print(printed)
+    return code, parameters
 
 
 def channel_gain(folder, header, cells, code, threshold):

@@ -11,8 +11,6 @@ error in the model.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -40,13 +38,7 @@ def main():
 
     parameters, _ = model.characterise(folder / "blocks", header, cells, vdd, dvdd)
     model.write_parameters(folder / "model_parameters.txt", parameters)
-    low, high = model.trim_records(folder / "model", folder / "model_parameters.txt")
-    done = subprocess.run([sys.executable, "-m", "felsic_ion.trim", str(low), str(high)],
-                          cwd=ROOT, capture_output=True, text=True)
-    found = re.search(r"(?m)^trim_code = (\d+)$", done.stdout)
-    if done.returncode != 0 or not found:
-        raise BenchError(f"the trim tool gave no code: {done.stderr.strip()}")
-    code = int(found[1])
+    code, _ = model.trimmed(folder / "model", folder / "model_parameters.txt")
 
     records = model.run(folder / "model", folder / "model_parameters.txt", code, [INPUTS[0], *INPUTS], "transfer")
     if any(record.fractional is None or record.ovr for record in records):

@@ -19,7 +19,9 @@ The model converts one sensor current a conversion and writes a table in the cha
 so that its fractional codes come from felsic_ion.channel exactly as the transistors' do.
 """
 
+import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -183,3 +185,15 @@ def trim_records(folder, parameters_path, currents=TESTER_CURRENTS):
         trim.write_record(paths[-1], current, trim.MEASURED_CODE, [record.code for record in records],
                           [record.fractional for record in records], [int(record.ovr) for record in records])
     return paths
+
+
+def trimmed(folder, parameters_path):
+    """(trim code, the tool's printed lines): the trim tool (python3 -m felsic_ion.trim) on the model's
+    records at code 31."""
+    low, high = trim_records(folder, parameters_path)
+    done = subprocess.run([sys.executable, "-m", "felsic_ion.trim", str(low), str(high)],
+                          cwd=ROOT, capture_output=True, text=True)
+    found = re.search(r"(?m)^trim_code = (\d+)$", done.stdout)
+    if done.returncode != 0 or not found:
+        raise BenchError(f"the trim tool gave no code for the model's records: {done.stderr.strip()}")
+    return int(found[1]), done.stdout.strip()

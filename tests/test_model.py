@@ -132,3 +132,4 @@ def test_trim_on_the_model_brings_a_12_percent_low_reference_within_half_a_perce
     code = trim.code_for_gain(trim.gain_at_31(trim.read_record(low), trim.read_record(high)))
     assert code == 30
     assert abs(44e-9 * (88 + code) / 103.5 / 50e-9 - 1) < 0.005
+    assert model.trimmed(tmp_path / "tool", path)[0] == 30

@@ -330,3 +330,17 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   clocks of allowance and is not caught; every other slip tried on a copy was. The kit's stock
   OpenROAD flow (flow/) routes the controller with no violation; hold slack is thin at the fast
   corner (0.10 ns, the repair margin, on rst_n's removal path).
+- The fractional code now cuts both run-downs at a common level of vint - sum, not of vint
+  (felsic_ion/conversion.py; the held levels and the LSB step of the pedestal follow). The model bench
+  at ss_cold read +0.46 LSB at 10% with vint alone: the judged conversion's crossings lay in the
+  priming run-down (sum 1.4 mV below vcm) and in its own (0.7 mV below, vcm 1.1 mV higher), and vint
+  carried both moves. Read on vint - sum, the model's errors at the three inputs were +0.04, +0.07,
+  +0.07 LSB at tt, +0.09, +0.12, +0.15 at ss_cold and +0.06, +0.09, +0.10 at ff_hot (the same
+  transistor runs, recomputed). vint - vcm gave the same within 0.01 LSB.
+- Stops, attempt 6 (runs/zero_stops_attempt6.txt). A corner 50 ps into each rising clock edge makes
+  ngspice's first step onto the edge 5 ps. The gain run at ff_hot, which had stopped at 9.7 us in every
+  run, finished (+0.39%); zero tt sample 7 stopped at 7.95 us as before and the power-up run at
+  251.45 us, each at the start of a rising edge with a 5 ps step, so the step across the edge is not
+  the whole cause. In zero tt sample 3 the clock gate's latch flipped back at a rising edge with its
+  input steady for 250 ns, and the controller read the comparator's power-up state: a result we do not
+  trust, so the change is not kept.
