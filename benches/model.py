@@ -40,9 +40,12 @@ def main():
 
     run_ngspice(folder / "channel", "channel",
                 deck(bench_deck("model_channel.spice"), header, cells, f".param trim_code={TRIM_CODE}"))
-    transistors = judged_conversions(read_channel(folder / "channel/channel.txt"), dvdd / 2)
+    # the deck's end suits the slowest corner, so a faster one may finish a fourth conversion at 90%
+    transistors = judged_conversions(read_channel(folder / "channel/channel.txt"), dvdd / 2)[:len(INPUTS)]
     if len(transistors) != len(INPUTS):
         raise BenchError(f"{len(transistors)} valid conversions from the transistors, {len(INPUTS)} expected")
+    if not transistors[0].iin < transistors[1].iin < transistors[2].iin:
+        raise BenchError("the judged conversions are not at 10%, 50% and 90% of full scale in turn")
     if any(record.fractional is None or record.ovr for record in transistors):
         raise BenchError("a judged conversion of the transistors has no fractional code, or is over range")
 
