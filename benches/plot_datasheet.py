@@ -1,5 +1,6 @@
 """The datasheet's curves from a sign-off run: transfer curve and INL of the model, gain error and drift
-across corners, trim codes over mismatch.
+across corners (from the gain and drift benches' own lines, so that a stopped run leaves a gap),
+trim codes over mismatch.
 
     python3 benches/plot_datasheet.py build/signoff/felsic_ion/spec doc/img
 
@@ -45,15 +46,25 @@ def transfer_inl(spec, out):
     figure.savefig(out / "transfer_inl.png", dpi=90)
 
 
-def gain_corners(found, out):
+def printed(spec, bench, name):
+    """{run folder: value} of a figure that a command bench printed, from each run's command.log;
+    a run that stopped prints none."""
+    found = {}
+    for log in sorted((spec / bench).glob("*/command.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            if line.startswith(f"{name} = "):
+                found[log.parent.name] = float(line.split("=", 1)[1])
+    return found
+
+
+def gain_corners(spec, out):
     figure, axis = plt.subplots(figsize=(5, 3))
-    for offset, (row, label) in enumerate((("gain_error", "gain error, 27 C"), ("gain_drift", "drift from 27 C"))):
-        for where, value in found.get(row, []):
-            corner = where.split()[0]
-            if corner in CORNERS:
-                axis.plot(CORNERS.index(corner) + 0.1 * (2 * offset - 1), value, "o" if offset == 0 else "s",
-                          color=f"C{offset}", label=label)
-                label = None
+    series = (("gain", "gain_error_pct", "gain error, 27 C", "o"), ("drift", "gain_drift_pct", "drift from 27 C", "s"))
+    for offset, (bench, name, label, marker) in enumerate(series):
+        for run, value in printed(spec, bench, name).items():
+            corner = next(corner for corner in CORNERS if run.startswith(corner))
+            axis.plot(CORNERS.index(corner) + 0.1 * (2 * offset - 1), value, marker, color=f"C{offset}", label=label)
+            label = None
     axis.axhspan(-1.5, 1.5, color="C0", alpha=0.08)
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylabel("%")
@@ -83,12 +94,11 @@ def main(argv):
         sys.exit("usage: plot_datasheet.py SPEC_DIR OUT_DIR")
     spec, out = Path(argv[1]), Path(argv[2])
     found = rows(spec)
-    for row in ("gain_error", "gain_drift", "reference_trim_code"):
-        if row not in found:
-            sys.exit(f"plot_datasheet.py: {spec / 'values.csv'} has no values for {row}")
+    if "reference_trim_code" not in found:
+        sys.exit(f"plot_datasheet.py: {spec / 'values.csv'} has no values for reference_trim_code")
     out.mkdir(parents=True, exist_ok=True)
     transfer_inl(spec, out)
-    gain_corners(found, out)
+    gain_corners(spec, out)
     trim_codes(found, out)
 
 
