@@ -40,7 +40,8 @@ Every figure below was read from `signoff run` of each configuration in a clean 
 (Magic, capacitance only) and every other block from its schematic (transistor-level netlists of the
 xschem leaves), with method=trap; signoff's tables label such a mixed netlist "schematic". Model
 figures come from the real-number model (model/felsic_ion_model.sv) with parameters from block runs
-at the same corner. The commits after 57d86e5 change only this README, doc/ and signoff/pending.
+at the same corner. The commits after 57d86e5 change only this README, doc/, signoff/pending and
+benches/plot_datasheet.py, which now reads the gain and drift figures from the benches' own lines.
 The datasheet (doc/datasheet.rst) gives the guaranteed figures from the same run.
 
 | row | limit | figure | corner | source |

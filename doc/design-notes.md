@@ -307,14 +307,15 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   not move (they follow the charge balance), the integer codes moved by one where a trip fell in that
   half clock.
 - Model against transistors (bench model, trim code 16, the model fed the currents that the sensor
-  gave over each run-up; signoff sim at tt, OTA and comparator extracted): +0.09, +0.08 and +0.07 LSB
-  at 10%, 50% and 90% of full scale. The model holds no leakage, no vcm movement and no charge
+  gave over each run-up; signoff sim at tt, OTA and comparator extracted, fractional codes on vint
+  alone): +0.09, +0.08 and +0.07 LSB at 10%, 50% and 90% of full scale. The model holds no leakage, no vcm movement and no charge
   injection beyond the pedestal block run, so its INL is zero by construction; the INL row reads the
   model, as the specification words it.
 - The trim tool (felsic_ion/trim.py) takes the gain at trim code 31 from two records of 32 conversions
   and picks the code nearest 64 / 50 nA through the reference's law Iref(code) = Iref(31)(88 + code)/119.
   On the model at tt it chose code 15 and predicted -0.27%; the channel in transistors at that code
-  read -0.28% (bench gain, extracted OTA and comparator).
+  read -0.28% (signoff sim gain at tt, extracted OTA and comparator, fractional codes on vint alone)
+  and -0.31% in the clean-clone CI run of 57d86e5 (on vint - sum).
 - The trim tool on the model at each corner is checked against the model's own gain with the row
   trim_model_gain (bench inl): half the largest trim step plus 0.2% for the law. The planted fault
   tests/faults/reference_trim_bit3_units.patch draws trim bit 3 with four unit fingers: Iref no longer
