@@ -106,7 +106,7 @@ do not. Figures are from the runs named in the README's results table and in doc
      - gating, the shared detector, loads on every controller input and output, and a bench clock
        with a real source impedance
      - not shown: 3 of 47 channel runs stopped in the clean-clone CI run of 57d86e5
-       (runs/zero_stops_attempt1.txt to attempt6.txt); attempt 4 traced
+       (runs/zero_stops_attempt1.txt to attempt7.txt); attempt 4 traced
        the NaN to Newton's iterates in the kit's clock gate on a 2 ns step across a clock edge, and
        attempt 6 showed that a 5 ps first step onto the edge does not stop it in two of three runs; the
        rows whose runs can stop are in signoff/pending ('unmet:') with that evidence

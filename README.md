@@ -93,8 +93,8 @@ stopped. These three records predate the fractional code and pedestal read on vi
 
 **Runs that stop.** In that sign-off run 3 of the 47 channel runs stopped with ngspice's 'timestep
 too small' after a NaN in Newton's solution, each at the start of a rising clock edge: zero-bench
-sample 7 at tt (7.95 us), the gain run at ff_hot (9.7 us) and the power-up run (246.45 us). Six
-recorded attempts (runs/zero_stops_attempt1.txt to attempt6.txt) and the evidence in
+sample 7 at tt (7.95 us), the gain run at ff_hot (9.7 us) and the power-up run (246.45 us). Seven
+recorded attempts (runs/zero_stops_attempt1.txt to attempt7.txt) and the evidence in
 doc/design-notes.md (Newton's iterates in the kit's clock gate on a 2 ns step across a clock edge)
 point at the simulator, not at signoff, so those rows stand in signoff/pending as 'unmet:', and CI
 prints every zero-bench run's figures or stop beside the sign-off.

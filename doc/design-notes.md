@@ -345,3 +345,9 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   the whole cause. In zero tt sample 3 the clock gate's latch flipped back at a rising edge with its
   input steady for 250 ns, and the controller read the comparator's power-up state: a result we do not
   trust, so the change is not kept.
+- Stops, attempt 7 (runs/zero_stops_attempt7.txt). signoff extracts a kit cell from the kit's own
+  layout, so the clock gate's stacked inner nodes can carry their drawn capacitance. With
+  sg13g2_lgcp_1 from its layout, the zero bench at tt (sample 7 among them) and the power-up run
+  finished (+0.63 LSB after the late avdd and after the dip), but the gain run at ff_hot stopped at
+  122.2 us in place of 9.7 us; with the four kit cells from their layouts it stopped at 3.3 us, and
+  two zero runs at tt stopped. The stops move with every change to the matrix; none of these ends them.
