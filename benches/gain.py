@@ -35,7 +35,7 @@ sys.path.insert(0, str(ROOT))
 from felsic_ion import model  # noqa: E402
 from felsic_ion.channel import judged_conversions, read_channel  # noqa: E402
 from felsic_ion.gain import gain, gain_error  # noqa: E402
-from felsic_ion.spice import BenchError, deck, run_ngspice  # noqa: E402
+from felsic_ion.spice import BenchError, bench_deck, command_run, deck, run_ngspice  # noqa: E402
 from felsic_ion.waveform import WaveformError  # noqa: E402
 
 TRIM_TEMP = 27
@@ -52,8 +52,7 @@ def trimmed_code(folder, header, cells, vdd, dvdd):
 
 def channel_gain(folder, header, cells, code, threshold):
     """(gain, ideally 1 / Iref, and the two judged records) of one channel run."""
-    template = (ROOT / "benches/gain_channel.spice").read_text()
-    run_ngspice(folder, "channel", deck(template, header, cells, f".param trim_code={code}"))
+    run_ngspice(folder, "channel", deck(bench_deck("gain_channel.spice"), header, cells, f".param trim_code={code}"))
     records = judged_conversions(read_channel(folder / "channel.txt"), threshold)
     if len(records) != 2:
         raise BenchError(f"{len(records)} valid conversions in {folder}, two expected")
@@ -78,24 +77,20 @@ def report(tag, slope, records):
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("gain", "drift"):
         raise BenchError("usage: gain.py gain|drift")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = os.environ["SIGNOFF_NETLIST"]
+    folder, header, cells, vdd, dvdd = command_run()
     temp = float(os.environ["SIGNOFF_TEMP"])
-    vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
+    if argv[1] == "gain" and temp != TRIM_TEMP:
+        raise BenchError(f"the gain row is taken at {TRIM_TEMP} C, not {temp:g} C")
 
     code, parameters = trimmed_code(folder / "trim", header, cells, vdd, dvdd)
     iref_27 = parameters[f"iref_{code}"]
     print(f"iref_trimmed_27_na = {iref_27 * 1e9:.4f}")
 
+    slope, records = channel_gain(folder / "channel", header, cells, code, dvdd / 2)
     if argv[1] == "gain":
-        if temp != TRIM_TEMP:
-            raise BenchError(f"the gain row is taken at {TRIM_TEMP} C, not {temp:g} C")
-        slope, records = channel_gain(folder / "channel", header, cells, code, dvdd / 2)
         report("27", slope, records)
         print(f"gain_error_pct = {gain_error(slope) * 100:.4f}")
     else:
-        slope, records = channel_gain(folder / "channel", header, cells, code, dvdd / 2)
         report("temp", slope, records)
         print(f"gain_drift_pct = {(slope * iref_27 - 1) * 100:.4f}")
 

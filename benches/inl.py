@@ -10,7 +10,6 @@ error in the model.
     python3 benches/inl.py      inl_lsb, model_gain_error_pct; the curve in $SIGNOFF_DIR/transfer.txt
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -22,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 from felsic_ion import model  # noqa: E402
 from felsic_ion.gain import gain, gain_error  # noqa: E402
 from felsic_ion.linearity import endpoint_inl, worst  # noqa: E402
-from felsic_ion.spice import BenchError  # noqa: E402
+from felsic_ion.spice import BenchError, command_run  # noqa: E402
 from felsic_ion.waveform import WaveformError  # noqa: E402
 
 # 4% to 99% of full scale: below about 3% a run-down is too short to pass the fractional code's
@@ -31,10 +30,7 @@ INPUTS = np.linspace(8e-9, 198e-9, 64)
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = os.environ["SIGNOFF_NETLIST"]
-    vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
+    folder, header, cells, vdd, dvdd = command_run()
 
     parameters, _ = model.characterise(folder / "blocks", header, cells, vdd, dvdd)
     model.write_parameters(folder / "model_parameters.txt", parameters)

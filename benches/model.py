@@ -9,7 +9,6 @@ A command bench of signoff: $SIGNOFF_HEADER and $SIGNOFF_NETLIST go in front of 
 run works in $SIGNOFF_DIR.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from felsic_ion import model  # noqa: E402
 from felsic_ion.channel import judged_conversions, read_channel  # noqa: E402
-from felsic_ion.spice import BenchError, bench_deck, deck, run_ngspice  # noqa: E402
+from felsic_ion.spice import BenchError, bench_deck, command_run, deck, run_ngspice  # noqa: E402
 from felsic_ion.waveform import WaveformError  # noqa: E402
 
 TRIM_CODE = 16
@@ -25,10 +24,7 @@ INPUTS = ("10", "50", "90")
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = os.environ["SIGNOFF_NETLIST"]
-    vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
+    folder, header, cells, vdd, dvdd = command_run()
 
     parameters, figures = model.characterise(folder / "blocks", header, cells, vdd, dvdd, TRIM_CODE)
     model.write_parameters(folder / "model_parameters.txt", parameters)

@@ -110,9 +110,9 @@ def lsb_volts(table, threshold, phases):
 
 
 def held_wander(table, threshold):
-    """(span, drift) in LSB of vint's held level before the run-ups from the third on to the one before
-    the last run-up at the high input: the zero-input conversions that follow a priming one at the
-    high input and lead up to a judged one there."""
+    """(span, drift) in LSB of the held level of vint - sum before the run-ups from the third on to the
+    one before the last run-up at the high input: the zero-input conversions that follow a priming one
+    at the high input and lead up to a judged one there."""
     phases = conversion.phases(table, threshold, PERIOD)
     last = max(index for index, one in enumerate(phases) if high_input(table, one))
     levels = held_levels(table, threshold, phases)[2:last]
@@ -122,7 +122,7 @@ def held_wander(table, threshold):
 
 def pedestals(table, threshold):
     """(code, net charge into sum in LSB) for each conversion that has a following one, from the
-    change of vint's held level: positive charge moves vint down. A following run-up that the table
+    change of the held level of vint - sum: positive charge moves vint down. A following run-up that the table
     cuts short still gives its held level, so a deck may end once that run-up has begun."""
     phases = conversion.phases(table, threshold, PERIOD)
     levels = held_levels(table, threshold, phases)

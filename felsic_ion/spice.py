@@ -1,5 +1,6 @@
 """ngspice runs of a command bench: decks built from a template, signoff's header and the cells."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -13,6 +14,12 @@ FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
 
 class BenchError(Exception):
     pass
+
+
+def command_run():
+    """(run folder, header text, cells file, vdd, dvdd) that signoff gives a command bench's run."""
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
 
 
 def at_temperature(header, temp):

@@ -351,3 +351,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   finished (+0.63 LSB after the late avdd and after the dip), but the gain run at ff_hot stopped at
   122.2 us in place of 9.7 us; with the four kit cells from their layouts it stopped at 3.3 us, and
   two zero runs at tt stopped. The stops move with every change to the matrix; none of these ends them.
+- The model bench's channel deck first ended at 215 us: at ss_cold the third judged conversion ends at
+  about 226 us, so the run gave two valid conversions and failed; it now ends at 232 us. At ff_hot
+  that length let a fourth conversion finish, at 10% again because the bench's two-bit count of
+  run-ups wrapped, and the first CI run failed the row on the count; the bench now judges the first
+  three valid conversions and checks that their currents rise.
