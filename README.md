@@ -42,8 +42,9 @@ xschem leaves), with method=trap; signoff's tables label such a mixed netlist "s
 figures come from the real-number model (model/felsic_ion_model.sv) with parameters from block runs
 at the same corner. The commits after 57d86e5 change only this README, doc/, signoff/pending and
 benches/plot_datasheet.py, which now reads the gain and drift figures from the benches' own lines.
-The datasheet (doc/datasheet.rst) gives the guaranteed figures from the same run. A clean-clone run of
-4be5045 exited 0 in 1719 s with an identical values.csv and the same three stops.
+The datasheet (doc/datasheet.rst) gives the guaranteed figures from the same run. Clean-clone runs of
+4be5045 (1719 s) and d15ee18 (1685 s, after the command benches' settings moved into one helper)
+exited 0 with an identical values.csv and the same three stops.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
