@@ -1,4 +1,7 @@
-"""Codes of the convert bench against 64 Iin/Iref, each pair's mean, from the run's table."""
+"""Codes of one deck of the convert bench against 64 Iin/Iref, the mean of its judged pair.
+
+    python3 benches/convert_post.py low|high     reads convert_low.txt or convert_high.txt in $SIGNOFF_DIR
+"""
 
 import os
 import sys
@@ -10,37 +13,38 @@ from felsic_ion import conversion  # noqa: E402
 from felsic_ion.channel import PERIOD, high_input, judged_conversions, read_channel  # noqa: E402
 
 
-def main():
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("low", "high"):
+        sys.exit("usage: convert_post.py low|high")
+    name = argv[1]
     folder = Path(os.environ["SIGNOFF_DIR"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
-    table = read_channel(folder / "convert.txt")
-    found = judged_conversions(table, dvdd / 2)
-    if len(found) < 4:
-        sys.exit(f"convert: {len(found)} valid conversions, four needed")
+    table = read_channel(folder / f"convert_{name}.txt")
+    pair = judged_conversions(table, dvdd / 2)[:2]
+    if len(pair) < 2:
+        sys.exit(f"convert: {len(pair)} valid conversions at the {name} input, two needed")
+    if any(record.high_input != (name == "high") for record in pair):
+        sys.exit(f"convert: a judged conversion was not at the {name} input")
 
-    pairs = {"low": found[:2], "high": found[2:4]}
-    if any(record.high_input for record in pairs["low"]) or not all(record.high_input for record in pairs["high"]):
-        sys.exit("convert: the sensor moved inside a judged pair")
-
-    for name, pair in pairs.items():
-        code = sum(record.code for record in pair) / 2
-        ideal = sum(record.ideal for record in pair) / 2
-        print(f"code_error_lsb = {code - ideal:.4f}")
-        print(f"code_{name} = {code:.2f}")
-        print(f"ideal_{name} = {ideal:.3f}")
-        for index, record in enumerate(pair):
-            print(f"iin_{name}{index}_na = {record.iin * 1e9:.3f}")
-            print(f"iref_{name}{index}_na = {record.iref * 1e9:.3f}")
-            if record.fractional is not None:
-                print(f"frac_minus_ideal_{name}{index} = {record.fractional - record.ideal:.4f}")
-    print(f"sum_v = {found[0].sum_volts:.4f}")
-    print(f"dump_minus_sum_mv = {found[0].dump_offset * 1e3:.3f}")
+    code = sum(record.code for record in pair) / 2
+    ideal = sum(record.ideal for record in pair) / 2
+    print(f"code_error_lsb = {code - ideal:.4f}")
+    print(f"code_{name} = {code:.2f}")
+    print(f"ideal_{name} = {ideal:.3f}")
+    for index, record in enumerate(pair):
+        print(f"iin_{name}{index}_na = {record.iin * 1e9:.3f}")
+        print(f"iref_{name}{index}_na = {record.iref * 1e9:.3f}")
+        if record.fractional is not None:
+            print(f"frac_minus_ideal_{name}{index} = {record.fractional - record.ideal:.4f}")
+    if name == "low":
+        print(f"sum_v = {pair[0].sum_volts:.4f}")
+        print(f"dump_minus_sum_mv = {pair[0].dump_offset * 1e3:.3f}")
+        return
 
     # Kickback (design review V8, W5): the largest step of vcm at a decision edge during the 90%
     # run-downs, where vcm is the comparator's trip reference
     high = [one for one in conversion.fractional_codes(table, dvdd / 2, PERIOD)
-            if one.rundown_end is not None
-            and high_input(table, one)]
+            if one.rundown_end is not None and high_input(table, one)]
     if not high:
         sys.exit("convert: no run-down at 90% of full scale for the kickback")
     step = max(conversion.kickback(table, dvdd / 2, one.rundown_start, one.rundown_end) for one in high)
@@ -48,4 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

@@ -32,10 +32,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from felsic_ion import model  # noqa: E402
+from felsic_ion import ladder, model  # noqa: E402
 from felsic_ion.channel import judged_conversions, read_channel  # noqa: E402
 from felsic_ion.gain import gain, gain_error  # noqa: E402
-from felsic_ion.spice import BenchError, bench_deck, command_run, deck, run_ngspice  # noqa: E402
+from felsic_ion.spice import BenchError, bench_deck, command_run, deck  # noqa: E402
 from felsic_ion.waveform import WaveformError  # noqa: E402
 
 TRIM_TEMP = 27
@@ -52,7 +52,9 @@ def trimmed_code(folder, header, cells, vdd, dvdd):
 
 def channel_gain(folder, header, cells, code, threshold):
     """(gain, ideally 1 / Iref, and the two judged records) of one channel run."""
-    run_ngspice(folder, "channel", deck(bench_deck("gain_channel.spice"), header, cells, f".param trim_code={code}"))
+    _, tries = ladder.run_channel(folder, "channel",
+                                  deck(bench_deck("gain_channel.spice"), header, cells, f".param trim_code={code}"))
+    print(ladder.report(tries))
     records = judged_conversions(read_channel(folder / "channel.txt"), threshold)
     if len(records) != 2:
         raise BenchError(f"{len(records)} valid conversions in {folder}, two expected")

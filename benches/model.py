@@ -14,9 +14,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from felsic_ion import model  # noqa: E402
+from felsic_ion import ladder, model  # noqa: E402
 from felsic_ion.channel import judged_conversions, read_channel  # noqa: E402
-from felsic_ion.spice import BenchError, bench_deck, command_run, deck, run_ngspice  # noqa: E402
+from felsic_ion.spice import BenchError, bench_deck, command_run, deck  # noqa: E402
 from felsic_ion.waveform import WaveformError  # noqa: E402
 
 TRIM_CODE = 16
@@ -34,8 +34,9 @@ def main():
     print(f"cmp_delay_ns = {parameters['cmp_delay'] * 1e9:.3f}")
     print(f"cint_pf = {parameters['cint'] * 1e12:.4f}")
 
-    run_ngspice(folder / "channel", "channel",
-                deck(bench_deck("model_channel.spice"), header, cells, f".param trim_code={TRIM_CODE}"))
+    _, tries = ladder.run_channel(folder / "channel", "channel",
+                                  deck(bench_deck("model_channel.spice"), header, cells, f".param trim_code={TRIM_CODE}"))
+    print(ladder.report(tries))
     # the deck's end suits the slowest corner, so a faster one may finish a fourth conversion at 90%
     transistors = judged_conversions(read_channel(folder / "channel/channel.txt"), dvdd / 2)[:len(INPUTS)]
     if len(transistors) != len(INPUTS):

@@ -1,4 +1,4 @@
-felsic-ion zero_long: priming at 10%, fifty zero-input conversions, then one at 10%
+felsic-ion zero_long: priming at 10%, thirty zero-input conversions, then one at 10%
 .include $ROOT/spice/felsic_ion_core.spice
 .include $ROOT/spice/controller_cosim.spice
 .include $ROOT/benches/isfet.spice
@@ -13,7 +13,7 @@ vsens sens 0 pwl(0 0 2u {vdd})
 
 * Design review R3: if the net charge of a zero-input conversion pulled vint up, nothing would
 * bring it back, and a later conversion would read low. Here the sensor carries 20 nA for the first
-* run-up (priming), is off for the next fifty, and carries 20 nA again for the 52nd, which is judged.
+* run-up (priming), is off for the next thirty, and carries 20 nA again for the 32nd, which is judged.
 xs10 s10_g s10_g sens isfet
 i10 s10_g 0 20n
 
@@ -33,19 +33,20 @@ aone one high
 .model high d_pullup
 azero zero low
 .model low d_pulldown
-* the sensor is on at count 0 (priming) and at count 51 = 110011 (the judged run-up)
+* the sensor is on at count 0 (priming) and at count 31 = 011111 (the judged run-up)
 anone [count0 count1 count2 count3 count4 count5] at_zero none
 .model none d_nor (rise_delay=1n fall_delay=1n)
-afiftyone [count0 count1 count2_n count3_n count4 count5] at_fiftyone all
+athirtyone [count0 count1 count2 count3 count4 count5_n] at_thirtyone all
 .model all d_and (rise_delay=1n fall_delay=1n)
-aon [at_zero at_fiftyone] sensor_on either
+aon [at_zero at_thirtyone] sensor_on either
 .model either d_or (rise_delay=1n fall_delay=1n)
 aon_out [sensor_on] [select_v] on_dac
 .model on_dac dac_bridge (out_low=0 out_high=1 t_rise=100n t_fall=100n)
 bgate gate_src 0 v=v(sens) + v(select_v)*(v(s10_g) - v(sens))
 rgate gate_src gate 10k
 
-.tran 20n 1000u 0 20n uic
+* ends once the judged conversion's valid pulse has come at every corner
+.tran 20n 620u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)

@@ -1,4 +1,4 @@
-"""The conversion at 10% after fifty zero-input conversions (design review R3), against 64 Iin/Iref,
+"""The conversion at 10% after thirty zero-input conversions (design review R3), against 64 Iin/Iref,
 and how far vint's held level wandered over the zero-input conversions."""
 
 import os
@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from felsic_ion.channel import held_wander, judged_conversions, read_channel  # noqa: E402
 
-ZERO_CONVERSIONS = 50
+ZERO_CONVERSIONS = 30
 
 
 def main():

@@ -1,59 +1,101 @@
-"""Tally of a bench's runs under a signoff output folder: which finished and which stopped.
+"""Tally of the channel runs of a signoff output folder: the step each deck finished at, or its stops.
 
-    python3 -m felsic_ion.stops FOLDER [FIGURE ...]
+    python3 -m felsic_ion.stops [--figures NAME,NAME] SPEC_FOLDER BENCH [BENCH ...]
 
-FOLDER holds one folder a run (corner and sample), each with ngspice's run.log and, where the run
-finished, the post script's post.log. A run stopped where run.log reports 'Timestep too small'; it
-finished where post.log prints every FIGURE asked for. Anything else (no run.log, a run that neither
-stopped nor gave its figures) is an error, so that a tally never counts a broken run as finished.
+SPEC_FOLDER holds a folder a bench, each with one folder a run (corner and sample). Every deck of
+a channel run leaves a ladder record (felsic_ion.ladder) with one line a try. A run folder that
+lacks the record of one of its bench's decks is an error, so that a tally never counts a run that
+failed in some other way as finished. A missing or garbled record exits 1; a deck that stopped at
+every step gave its bench no figure, which the sign-off itself judges.
 """
 
-import re
 import sys
 from pathlib import Path
 
-_STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+from .ladder import RECORD, read_record
+from .samples import figure
+
+# the decks that each channel bench runs, by the name its ladder record gives them
+DECKS = {
+    "zero": ["zero"],
+    "convert": ["convert_low", "convert_high"],
+    "idd": ["idd"],
+    "power_up": ["power_up"],
+    "zero_long": ["zero_long"],
+    "gain": ["channel"],
+    "drift": ["channel"],
+    "model": ["channel"],
+}
 
 
-def tally(folder, figures=()):
-    """[(run, 'finished' or 'stopped', detail)], one for each run folder, in name order."""
-    runs = sorted(path for path in Path(folder).iterdir() if path.is_dir())
-    if not runs:
-        raise ValueError(f"{folder}: no run folders")
+def run_tries(run, decks):
+    """{deck: [Try]} of one run folder, from every ladder record below it."""
+    found = {}
+    for path in sorted(Path(run).rglob(RECORD)):
+        for one in read_record(path):
+            found.setdefault(one.deck, []).append(one)
+    if missing := [deck for deck in decks if deck not in found]:
+        raise ValueError(f"{run}: no ladder record of {', '.join(missing)}")
+    return found
+
+
+def describe(tries):
+    """One deck's tries in words."""
+    stops = [one for one in tries if not one.finished]
+    where = ", ".join("at an unknown time" if one.stop is None else f"at {one.stop * 1e6:.2f} us"
+                      for one in stops)
+    seconds = ", ".join(f"{one.cpu:.0f}" for one in tries)
+    if tries[-1].finished:
+        if not stops:
+            return f"finished at {tries[-1].step * 1e9:g} ns on the first try ({seconds} CPU s)"
+        return (f"finished at {tries[-1].step * 1e9:g} ns after {len(stops)} stop(s) {where} "
+                f"({seconds} CPU s)")
+    return f"stopped at every step, {where} ({seconds} CPU s)"
+
+
+def tally(folder, benches):
+    """[(bench, run, deck, [Try])] for every deck of every run of the benches, in name order."""
     found = []
-    for run in runs:
-        log = run / "run.log"
-        if not log.is_file():
-            raise ValueError(f"{run}: no run.log")
-        stop = _STOP.search(log.read_text(errors="replace"))
-        if stop:
-            found.append((run.name, "stopped", f"at {float(stop.group(1)) * 1e6:.2f} us"))
-            continue
-        post = run / "post.log"
-        text = post.read_text(errors="replace") if post.is_file() else ""
-        values = []
-        for name in figures:
-            match = re.search(rf"(?m)^{re.escape(name)} = (\S+)$", text)
-            if not match:
-                raise ValueError(f"{run}: neither stopped nor printed {name}")
-            values.append(f"{name} {match.group(1)}")
-        found.append((run.name, "finished", ", ".join(values)))
+    for bench in benches:
+        if bench not in DECKS:
+            raise ValueError(f"{bench} is not a channel bench")
+        runs = sorted(path for path in (Path(folder) / bench).glob("*") if path.is_dir())
+        if not runs:
+            raise ValueError(f"{Path(folder) / bench}: no run folders")
+        for run in runs:
+            tries = run_tries(run, DECKS[bench])
+            found += [(bench, run.name, deck, tries[deck]) for deck in sorted(tries)]
     return found
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv:
-        sys.exit("usage: python3 -m felsic_ion.stops FOLDER [FIGURE ...]")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    names = []
+    if argv[:1] == ["--figures"] and len(argv) > 1:
+        names, argv = argv[1].split(","), argv[2:]
+    if len(argv) < 2:
+        sys.exit("usage: python3 -m felsic_ion.stops [--figures NAME,NAME] SPEC_FOLDER BENCH [BENCH ...]")
     try:
         found = tally(argv[0], argv[1:])
     except (OSError, ValueError) as error:
         sys.exit(f"stops: {error}")
-    for run, state, detail in found:
-        print(f"{run}  {state}  {detail}")
-    stopped = sum(state == "stopped" for _, state, _ in found)
-    print(f"# {stopped} of {len(found)} runs stopped")
-
+    for bench, run, deck, tries in found:
+        values = ""
+        if names and tries[-1].finished:
+            log = Path(argv[0]) / bench / run / "command.log"
+            try:
+                values = "  " + ", ".join(f"{name} {figure(log, name):g}" for name in names)
+            except ValueError as error:
+                sys.exit(f"stops: {error}")
+        print(f"{bench:10s} {run:16s} {deck:13s} {describe(tries)}{values}")
+    first = sum(len(tries) == 1 and tries[0].finished for *_, tries in found)
+    lost = sum(not tries[-1].finished for *_, tries in found)
+    print(f"# {len(found)} channel decks: {first} finished on the first try, "
+          f"{len(found) - first - lost} after reruns, {lost} stopped at every step")
+    for bench in argv[1:]:
+        seconds = [tries[0].cpu for name, *_, tries in found if name == bench]
+        reruns = sum(len(tries) - 1 for name, *_, tries in found if name == bench)
+        print(f"# {bench}: first tries {min(seconds):.0f} to {max(seconds):.0f} CPU s, {reruns} reruns")
 
 if __name__ == "__main__":
     main()

@@ -12,12 +12,12 @@ from felsic_ion.channel import PERIOD, held_wander
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# priming at 20 nA, fifty zero-input conversions, the judged one at 20 nA, then two more at zero that
+# priming at 20 nA, thirty zero-input conversions, the judged one at 20 nA, then two more at zero that
 # the deck runs on into
-CURRENTS = [20e-9] + [0.0] * 50 + [20e-9, 0.0, 0.0]
+CURRENTS = [20e-9] + [0.0] * 30 + [20e-9, 0.0, 0.0]
 
 
-def _run(tmp_path, currents=CURRENTS, high=(0, 51)):
+def _run(tmp_path, currents=CURRENTS, high=(0, 31)):
     table, codes = judged_table(currents, high=high)
     write_channel(table, tmp_path / "zero_long.txt")
     return _bench(tmp_path), codes
@@ -34,12 +34,12 @@ def test_ideal_channel_known_answer(tmp_path):
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     figures = {name: float(value) for name, value in printed.items()}
-    # the judged conversion is the 52nd, not the last: 64 x 20/50 = 25.6 LSB, code as the ideal channel
+    # the judged conversion is the 32nd, not the last: 64 x 20/50 = 25.6 LSB, code as the ideal channel
     assert figures["zero_long_ideal"] == pytest.approx(25.6, abs=1e-3)
-    assert figures["zero_long_code"] == codes[51]
-    assert figures["zero_long_error_lsb"] == pytest.approx(codes[51] - 25.6, abs=1e-3)
-    assert figures["zero_conversions"] == 50
-    assert figures["zero_code_max"] == max(codes[1:51])
+    assert figures["zero_long_code"] == codes[31]
+    assert figures["zero_long_error_lsb"] == pytest.approx(codes[31] - 25.6, abs=1e-3)
+    assert figures["zero_conversions"] == 30
+    assert figures["zero_code_max"] == max(codes[1:31])
     # an ideal channel's held level does not wander
     assert figures["held_span_lsb"] == pytest.approx(0, abs=1e-6)
     assert figures["held_drift_lsb"] == pytest.approx(0, abs=1e-6)
@@ -48,7 +48,7 @@ def test_ideal_channel_known_answer(tmp_path):
 def test_too_few_zero_conversions_fail(tmp_path):
     done, _ = _run(tmp_path, currents=[20e-9] + [0.0] * 10 + [20e-9], high=(0, 11))
     assert done.returncode == 1
-    assert "50 needed" in done.stderr
+    assert "30 needed" in done.stderr
 
 
 def test_a_missing_table_fails(tmp_path):

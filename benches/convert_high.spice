@@ -1,4 +1,4 @@
-felsic-ion convert: reset, priming, two conversions at 10% and two at 90% of full scale
+felsic-ion convert at 90%: reset, priming at 10%, then two conversions at 90% of full scale
 .include $ROOT/spice/felsic_ion_core.spice
 .include $ROOT/spice/controller_cosim.spice
 .include $ROOT/benches/isfet.spice
@@ -20,31 +20,29 @@ i10 s10_g 0 20n
 xs90 s90_g s90_g sens isfet
 i90 s90_g 0 180n
 
-* Three run-ups end at 10%: priming and two conversions. The sensor then moves to 90% while it
-* sits on dump, counted by the controller's own up output.
+* The priming run-up is at 10%, which keeps its run-down short. The sensor moves to 90% while it
+* sits on dump after that run-up, counted on the controller's own up output.
 aup_in [xcore.up] [up_d] up_bridge
 .model up_bridge adc_bridge (in_low={dvdd/2} in_high={dvdd/2})
 aup_inv up_d up_n invert
 .model invert d_inverter (rise_delay=1n fall_delay=1n)
 acount0 one up_n zero zero count0 count0_n toggle
 acount1 one count0_n zero zero count1 count1_n toggle
-acount2 one count1_n zero zero count2 count2_n toggle
 .model toggle d_tff (clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n)
 aone one high
 .model high d_pullup
 azero zero low
 .model low d_pulldown
-aselect [count0 count1] select_lo both
-.model both d_and (rise_delay=1n fall_delay=1n)
-aselect2 [select_lo count2] select either
+* high from the first up fall to the fourth
+aselect [count0 count1] select either
 .model either d_or (rise_delay=1n fall_delay=1n)
 aselect_out [select] [select_v] select_dac
 .model select_dac dac_bridge (out_low=0 out_high=1 t_rise=100n t_fall=100n)
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(s90_g) - v(s10_g))
 rgate gate_src gate 10k
 
-* ends once the fourth valid pulse has come at every corner (258 us at tt, about 280 us at ss_cold)
-.tran 20n 285u 0 20n uic
+* ends once the third valid pulse has come at every corner
+.tran 20n 240u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)
@@ -55,7 +53,7 @@ let iref_core = @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] + @n.xcore.xref.
 set wr_singlescale
 set wr_vecnames
 set wr_onlyvecnames
-wrdata convert.txt clk xcore.up xcore.dn xcore.vint valid code0 code1 code2 code3 code4 code5 code6
+wrdata convert_high.txt clk xcore.up xcore.dn xcore.vint valid code0 code1 code2 code3 code4 code5 code6
 + code7 ovr i(viin) iref_core xcore.sum xcore.vcm xcore.dump select_v
 .endc
 .end
