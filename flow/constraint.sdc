@@ -17,10 +17,14 @@ set_load 0.010 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# Inputs: 20% of the period; cmp 40%, beyond the comparator's 80 ns decision limit with its level_down
+# Inputs: 20% of the period
 set_input_delay {*}$outside -max [expr {0.2 * $period}] [get_ports {rst_n run ready}]
 set_input_delay {*}$outside -min 0 [get_ports {rst_n run ready}]
-set_input_delay {*}$outside -max [expr {0.4 * $period}] [get_ports cmp]
+
+# cmp: 82% of the period. The comparator samples at the falling edge, 125 ns after the rising one,
+# and a decision of little overdrive can reach cmp through its level_down up to 80 ns later, 205 ns
+# after the rising edge that the dn flop samples it on.
+set_input_delay {*}$outside -max [expr {0.82 * $period}] [get_ports cmp]
 set_input_delay {*}$outside -min 0 [get_ports cmp]
 
 # Outputs: 20% of the period

@@ -14,10 +14,14 @@ module controller_tb;
   localparam int  HOLD_LATENCY   = 3;       // two synchroniser clocks and the output register
   localparam int  HOLD_LATEST    = HOLD_CLOCKS + 5; // rst_n's synchroniser, run's, the register
   localparam int  AFTER_DECISION = 2;       // comparator pulses allowed after the last needed one
+  localparam int  BEFORE_RUNUP_DECISION = 2; // pulses required before the run-up's own decision
   localparam int  BETWEEN_CLOCKS = 3;       // the trip's clock, precharge and gap
   localparam int  ZERO_CODE      = 2;       // the specification's zero code, LSB
   localparam real SLOW_OVERDRIVE = 1e-3;    // below it a decision may reach cmp at the edge (R1)
-  localparam real TIME_LIMIT     = 8e6;     // ns
+  localparam real OFFSET_3SIGMA  = 7.5e-3;  // V, the comparator's offset at 3 sigma
+  localparam int  FIRST_VALID_LATEST = 7;   // conversions before the first valid after a hold
+  localparam int  FIRST_VALID_WALKED = 4;   // the least of them with the offset against the pedestal
+  localparam real TIME_LIMIT     = 9e6;     // ns
 
   // CHANNEL
   logic       clk = 1'b0;
@@ -51,6 +55,8 @@ module controller_tb;
   int clocks = 0, conversions_ended = 0, conversions_checked = 0, conversions_valid = 0;
   int zero_conversions = 0, overrange_conversions = 0, timeouts = 0, holds = 0;
   int gated_pulses = 0, edge_decisions = 0, late_decisions = 0, late_conversions_checked = 0;
+  int before_valid_offset_plus = -1, before_valid_offset_minus = -1;
+  int overrange_valids = -1, overrange_valids_ovr = -1, overrange_return_valid = -1;
 
   // CLOCK GATE: sg13g2_lgcp_1 passes clock m's pulse only if cmp_en was high at the end of clock m-1
   logic gate_open = 1'b0;
@@ -208,7 +214,7 @@ module controller_tb;
 
   always @(negedge clk) begin : scoreboard
     phase_t phase;
-    logic   all_high, needed, pulse;
+    logic   all_high, needed, history, pulse;
     int     expected;
     phase = phase_of(rst, pre, up, dn);
     pulse = gate_open;
@@ -307,12 +313,15 @@ module controller_tb;
         end
       end
 
-      // COMPARATOR CLOCK (V1): a pulse in the last run-up clock and in every run-down clock,
-      // else only in the two clocks after such a clock
+      // COMPARATOR CLOCK (V1, W1): a pulse in the last three run-up clocks and in every run-down
+      // clock, else only in the two clocks after such a clock
       needed = (phase == RUNNING_UP && up_clocks == RUNUP_CLOCKS) || phase == RUNNING_DOWN;
+      history = phase == RUNNING_UP && up_clocks >= RUNUP_CLOCKS - BEFORE_RUNUP_DECISION &&
+                up_clocks < RUNUP_CLOCKS;
       since_needed = needed ? 0 : since_needed + 1;
       if (needed && !pulse) fail("no comparator pulse in a clock that needs its decision");
-      if (pulse && since_needed > AFTER_DECISION) fail("a comparator pulse where no decision is used");
+      if (history && !pulse) fail($sformatf("no comparator pulse in run-up clock %0d", up_clocks));
+      if (pulse && !history && since_needed > AFTER_DECISION) fail("a comparator pulse where no decision is used");
       if (pulse) gated_pulses++;
     end
     since_precharge = phase == PRECHARGING ? 0 : since_precharge + 1;
@@ -320,6 +329,37 @@ module controller_tb;
     last_phase = phase;
     last_pulse = pulse;
   end
+
+  // VALID PULSES AND RUN-UPS, counted while a case asks; a valid before the first run-up counted
+  // belongs to an earlier conversion
+  logic counting = 1'b0, counted_up = 1'b0;
+  int   counted_runups = 0, counted_valids = 0, counted_ovr = 0, first_valid_runup = 0;
+  int   valid_runup [0:15];            // the run-up of each valid pulse counted
+  logic valid_ovr [0:15];
+
+  always @(negedge clk)
+    if (counting) begin
+      if (up && !counted_up) counted_runups++;
+      if (valid === 1'b1 && counted_runups > 0) begin
+        if (counted_valids < 16) begin
+          valid_runup[counted_valids] = counted_runups;
+          valid_ovr[counted_valids] = ovr;
+        end
+        counted_valids++;
+        if (ovr) counted_ovr++;
+        if (counted_valids == 1) first_valid_runup = counted_runups;
+      end
+      counted_up = up;
+    end
+
+  task automatic start_counting;
+    counted_runups = 0;
+    counted_valids = 0;
+    counted_ovr = 0;
+    first_valid_runup = 0;
+    counted_up = up;
+    counting = 1'b1;
+  endtask
 
   // STIMULUS: inputs move 10 ns after a falling edge, the current only while the sensor is on dump
   task automatic convert(input real current);
@@ -353,6 +393,44 @@ module controller_tb;
     convert(60e-9);
   endtask
 
+  // FIRST VALID AFTER A HOLD (X4): a zero input with the comparator's offset at offset. vint starts at
+  // vcm, so it starts below the trip point for a positive offset and above it for a negative one,
+  // where only the pedestal walks it down; the count is of the conversions before the first valid.
+  task automatic first_valid_case(input real offset, input string name, output int waited);
+    real offset_before;
+    case_name = name;
+    wait (up === 1'b0);
+    @(negedge clk);
+    #10;
+    offset_before = channel.cmp_offset;
+    channel.cmp_offset = offset;
+    iin = 0.0;
+    run = 1'b0;
+    repeat (20) @(negedge clk);
+    #10 run = 1'b1;
+    start_counting;
+    while (counted_valids == 0 && counted_runups <= FIRST_VALID_LATEST + 3) @(negedge clk);
+    waited = counted_valids == 0 ? -1 : first_valid_runup - 1;
+    counting = 1'b0;
+    if (waited < 0)
+      fail($sformatf("no valid in %0d conversions after the hold", counted_runups));
+    else if (waited > FIRST_VALID_LATEST)
+      fail($sformatf("%0d conversions waited the first valid after the hold", waited));
+    if (offset < 0 && waited >= 0 && waited < FIRST_VALID_WALKED)
+      fail($sformatf("only %0d conversions waited the first valid where the pedestal walks %.1f mV",
+                     waited, -offset * 1e3));
+    repeat (3) convert(0.0);
+
+    // the trip point moves with the offset, so it returns during a hold
+    wait (up === 1'b0);
+    @(negedge clk);
+    #10 run = 1'b0;
+    channel.cmp_offset = offset_before;
+    repeat (20) @(negedge clk);
+    #10 run = 1'b1;
+    repeat (3) convert(60e-9);
+  endtask
+
   task automatic report;
     if (conversions_checked < 20) fail($sformatf("only %0d conversions judged against 64 Iin/Iref", conversions_checked));
     if (zero_conversions < 8) fail("the zero case ran too few conversions");
@@ -362,6 +440,8 @@ module controller_tb;
     if (late_decisions < 2 || edge_decisions - late_decisions < 2)
       fail("the late-decision case met too few decisions at the edge");
     if (late_conversions_checked < 10) fail("the late-decision case judged too few conversions");
+    if (before_valid_offset_plus < 0 || before_valid_offset_minus < 0) fail("a first-valid case did not run");
+    if (overrange_valids < 0) fail("the above-full-scale case did not run");
     $display("clocks = %0d", clocks);
     $display("conversions = %0d", conversions_ended);
     $display("conversions_checked = %0d", conversions_checked);
@@ -374,6 +454,11 @@ module controller_tb;
     $display("edge_decisions = %0d", edge_decisions);
     $display("late_decisions = %0d", late_decisions);
     $display("late_conversions_checked = %0d", late_conversions_checked);
+    $display("before_valid_offset_plus = %0d", before_valid_offset_plus);
+    $display("before_valid_offset_minus = %0d", before_valid_offset_minus);
+    $display("overrange_valid_pulses = %0d", overrange_valids);
+    $display("overrange_valid_pulses_ovr = %0d", overrange_valids_ovr);
+    $display("overrange_return_valid_conversion = %0d", overrange_return_valid);
     $display("failures = %0d", failures);
     $finish;
   endtask
@@ -421,6 +506,34 @@ module controller_tb;
     convert(100e-9);
     convert(100e-9);
     convert(100e-9);
+
+    // ABOVE FULL SCALE (X4): from a primed state, four conversions at 260 nA time out and only the
+    // first gives valid, with ovr. Back at 100 nA the first run-down ends on a trip and primes, and
+    // the second conversion gives valid again.
+    case_name = "above full scale";
+    convert(100e-9);
+    start_counting;
+    repeat (4) convert(260e-9);
+    repeat (3) convert(100e-9);
+    counting = 1'b0;
+    overrange_valids = 0;
+    overrange_valids_ovr = 0;
+    overrange_return_valid = -1;
+    for (int index = 0; index < counted_valids && index < 16; index++)
+      if (valid_runup[index] <= 4) begin
+        overrange_valids++;
+        if (valid_ovr[index]) overrange_valids_ovr++;
+      end else if (overrange_return_valid < 0) overrange_return_valid = valid_runup[index] - 4;
+    if (overrange_valids != 1 || overrange_valids_ovr != 1 || valid_runup[0] != 1)
+      fail($sformatf("%0d valid pulses, %0d with ovr, over four time-outs; one after the first expected",
+                     overrange_valids, overrange_valids_ovr));
+    if (overrange_return_valid != 2)
+      fail($sformatf("valid returns at conversion %0d at 100 nA after the time-outs, 2 expected",
+                     overrange_return_valid));
+
+    // FIRST VALID AFTER A HOLD with the comparator's offset at +-3 sigma and a zero input
+    first_valid_case(OFFSET_3SIGMA, "offset +7.5 mV, zero input", before_valid_offset_plus);
+    first_valid_case(-OFFSET_3SIGMA, "offset -7.5 mV, zero input", before_valid_offset_minus);
 
     // HOLD: run and rst_n falling in a run-up, ready in a run-down
     hold_case(0, "run low", 1'b0);

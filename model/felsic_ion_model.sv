@@ -68,7 +68,9 @@ module felsic_ion_model (
 
   assign iref = iref_code[trim];
 
-  // COMPARATOR CLOCK GATE: sg13g2_lgcp_1 latches cmp_en while clk is low
+  // COMPARATOR CLOCK GATE: sg13g2_lgcp_1 latches cmp_en while clk is low. The controller opens it
+  // for the last three run-up clocks and for the run-down; this comparator has no memory, so the two
+  // decisions before the run-up's own leave its cmp unchanged at the edge that the dn flop reads.
   logic gate_open;
   always @(posedge clk) gate_open <= cmp_en;
 

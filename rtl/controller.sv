@@ -83,11 +83,13 @@ module controller #(
   // The clock gate latches cmp_en while clk is low and passes the clock pulse of clock m only if
   // cmp_en is high at the end of clock m-1; this flop sets it at the start of clock m-1 from the
   // state of clock m-2, so it is decoded two clocks ahead and never from cmp. Pulses fall in the
-  // last run-up clock (runup_count 63, decoded at 61) and in every run-down clock, plus two after
-  // the trip, which the dn flop ignores.
+  // last three run-up clocks (runup_count 61 to 63, decoded from 59) and in every run-down clock,
+  // plus two after the trip, which the dn flop ignores. The two decisions before the run-up's own
+  // give it the same recent history as a run-down decision, as the comparator's trip point moves
+  // by a fraction of a millivolt with that history.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) cmp_en <= 1'b0;
-    else          cmp_en <= enable && ((state == RUNUP && runup_count >= 6'(RUNUP_CLOCKS - 3)) ||
+    else          cmp_en <= enable && ((state == RUNUP && runup_count >= 6'(RUNUP_CLOCKS - 5)) ||
                                        (state == RUNDOWN && dn));
 
   always_ff @(posedge clk or negedge reset_n)
