@@ -49,8 +49,9 @@ $(MODEL): model/conversions_tb.sv model/felsic_ion_model.sv rtl/controller.sv
 flow:
 	sh flow/run.sh
 
-# Installs what the project imports (requirements.txt) for this user, then runs the tests
-test:
+# Installs what the project imports (requirements.txt) for this user, builds the model that the
+# model's tests run, then runs the tests
+test: model
 	python3 -m pip install -q --disable-pip-version-check --user -r requirements.txt
 	python3 -m pytest -q tests
 

@@ -164,7 +164,9 @@ def run(folder, parameters_path, trim_code, currents, name="model"):
                               cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if done.returncode != 0 or "FATAL" in text or "ERROR" in text:
-        raise BenchError(f"the model run in {folder} failed: {text.strip().splitlines()[-1:]}")
+        lines = text.strip().splitlines()
+        said = [line.strip() for line in lines if "FATAL" in line or "ERROR" in line] or lines[-1:]
+        raise BenchError(f"the model run in {folder} failed: {' '.join(said)}")
     records = judged_conversions(read_channel(table), 0.5)
     if len(records) != len(currents) - 1:
         raise BenchError(f"{len(records)} valid conversions from the model, {len(currents) - 1} expected")

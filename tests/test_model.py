@@ -118,12 +118,20 @@ def test_model_conversions_give_64_iin_over_iref_plus_the_pedestal(tmp_path):
 
 
 def test_model_run_refuses_a_missing_parameter_or_a_garbled_file(tmp_path):
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match="no model parameter"):
         model.write_parameters(tmp_path / "short.txt", {"cint": 3.2e-12})
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("cint three\n")
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match="a garbled line in .*garbled.txt"):
         model.run(tmp_path, garbled, 16, [20e-9, 20e-9])
+    with pytest.raises(BenchError, match="cannot open .*absent.txt"):
+        model.run(tmp_path, tmp_path / "absent.txt", 16, [20e-9, 20e-9])
+
+
+def test_model_run_refuses_a_model_that_is_not_built(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "MODEL", tmp_path / "absent.vvp")
+    with pytest.raises(BenchError, match=r"absent.vvp is not built \(make model\)"):
+        model.run(tmp_path, _parameters(tmp_path / "parameters.txt"), 16, [20e-9, 20e-9])
 
 
 def test_trim_on_the_model_brings_a_12_percent_low_reference_within_half_a_percent(tmp_path):
