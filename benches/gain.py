@@ -1,10 +1,11 @@
 """Gain error and gain drift of the whole channel, trimmed at 27 C by the trim tool on the corner's model.
 
 Block runs at 27 C give the real-number model its parameters at the corner (felsic_ion.model); the
-model converts 32 times at each tester current, 10% and 90% of full scale, at trim code 31, and the
-trim tool (python3 -m felsic_ion.trim) reads those records and writes the trim code. The whole
-channel in transistors then converts at 10% (priming and one judged conversion) and at 90% of full
-scale with that code (benches/gain_channel.spice), and
+model converts at trim code 31, a priming conversion and then 32 conversions at each tester current,
+10% and 90% of full scale, and writes what a tester reads at each valid pulse (code, valid, ovr).
+The trim tool (python3 -m felsic_ion.trim) takes the gain from the mean codes of those two records
+and writes the trim code. The whole channel in transistors then converts at 10% (priming and one
+judged conversion) and at 90% of full scale with that code (benches/gain_channel.spice), and
 
     gain = (frac(90%) - frac(10%)) / (64 (I90 - I10))          ideally 1 / Iref
     gain error = gain * 50 nA - 1
@@ -42,7 +43,8 @@ TRIM_TEMP = 27
 
 
 def trimmed_code(folder, header, cells, vdd, dvdd):
-    """(trim code, the model's parameters at 27 C): the trim tool on the records of the corner's model."""
+    """(trim code, the model's parameters at 27 C): the trim tool on the integer-code records of the
+    corner's model."""
     parameters, _ = model.characterise(folder / "blocks", header, cells, vdd, dvdd, temp=TRIM_TEMP)
     model.write_parameters(folder / "model_parameters.txt", parameters)
     code, printed = model.trimmed(folder / "model", folder / "model_parameters.txt")

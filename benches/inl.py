@@ -1,11 +1,12 @@
 """Integral nonlinearity of the channel's model after trim, at one corner.
 
 Block runs at the corner give the model its parameters (felsic_ion.model); the trim tool picks the
-code from the model's records at code 31, and the model then converts 64 inputs from 4% to 99% of
-full scale in rising order (each conversion's residue carries into the next, as in use). inl_lsb is
-the fractional code's largest distance from the line through the two end points, and
+code from the model's integer-code records at code 31 (32 codes with valid and ovr at 20 and 180 nA,
+as a tester reads them), and the model then converts 64 inputs from 4% to 99% of full scale in
+rising order (each conversion's residue carries into the next, as in use). inl_lsb is the
+fractional code's largest distance from the line through the two end points, and
 model_gain_error_pct the slope of that line against 64 / 50 nA: what the trim leaves of the gain
-error in the model.
+error in the model. The fractional codes here are the bench's measurement; the trim never reads one.
 
     python3 benches/inl.py      inl_lsb, model_gain_error_pct; the curve in $SIGNOFF_DIR/transfer.txt
 """

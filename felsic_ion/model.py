@@ -16,7 +16,8 @@ Parameters, each from a block run at the corner (never typed in):
                  clock, read 5 ns before each sampling edge
 
 The model converts one sensor current a conversion and writes a table in the channel benches' form,
-so that its fractional codes come from felsic_ion.channel exactly as the transistors' do.
+so that its fractional codes come from felsic_ion.channel exactly as the transistors' do. The trim
+tool's records are read from the same table's pins alone (code, valid, ovr), as a tester reads them.
 """
 
 import re
@@ -146,9 +147,9 @@ def write_parameters(path, parameters):
     Path(path).write_text("".join(f"{name} {float(value)!r}\n" for name, value in parameters.items()))
 
 
-def run(folder, parameters_path, trim_code, currents, name="model"):
-    """Records of the model's conversions, one sensor current each after a priming conversion at
-    currents[0]."""
+def simulate(folder, parameters_path, trim_code, currents, name="model"):
+    """The model's table (in the channel benches' form) for one sensor current a conversion, the first
+    a priming conversion; its path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not MODEL.is_file():
@@ -167,25 +168,45 @@ def run(folder, parameters_path, trim_code, currents, name="model"):
         lines = text.strip().splitlines()
         said = [line.strip() for line in lines if "FATAL" in line or "ERROR" in line] or lines[-1:]
         raise BenchError(f"the model run in {folder} failed: {' '.join(said)}")
+    return table
+
+
+def run(folder, parameters_path, trim_code, currents, name="model"):
+    """Records of the model's conversions, one sensor current each after a priming conversion at
+    currents[0], with their fractional codes."""
+    table = simulate(folder, parameters_path, trim_code, currents, name)
     records = judged_conversions(read_channel(table), 0.5)
     if len(records) != len(currents) - 1:
         raise BenchError(f"{len(records)} valid conversions from the model, {len(currents) - 1} expected")
     return records
 
 
+def pin_codes(folder, parameters_path, trim_code, currents, name="model"):
+    """(code, ovr) at each valid pulse of the model's conversions, read from the pins alone as a
+    tester reads them; one sensor current each after a priming conversion at currents[0]."""
+    table = simulate(folder, parameters_path, trim_code, currents, name)
+    found = [(code, ovr) for _, code, ovr in conversion.valid_codes(read_channel(table), 0.5)]
+    if len(found) != len(currents) - 1:
+        raise BenchError(f"{len(found)} valid pulses from the model, {len(currents) - 1} expected")
+    return found
+
+
 def trim_records(folder, parameters_path, currents=TESTER_CURRENTS):
-    """The trim's records from the model: 32 conversions at trim code 31 after a priming one, at each
-    tester current; their paths, the low current first."""
+    """The tester's records from the model: at trim code 31, one priming conversion and then 32
+    codes with valid and ovr at each tester current in turn, the residue carried throughout; their
+    paths, the low current first."""
     folder = Path(folder)
+    conversions = trim.CONVERSIONS + 1
+    found = pin_codes(folder, parameters_path, trim.MEASURED_CODE,
+                      [current for current in currents for _ in range(conversions)], "trim")
     paths = []
-    for current in currents:
+    for index, current in enumerate(currents):
         tag = f"{current * 1e9:.0f}na"
-        records = run(folder, parameters_path, trim.MEASURED_CODE, [current] * (trim.CONVERSIONS + 1), f"trim_{tag}")
-        if any(record.fractional is None for record in records):
-            raise BenchError(f"a model conversion at {tag} has no fractional code")
+        # the first conversion at each current primes: no valid pulse at the first, left out at the next
+        codes, ovr = zip(*found[index * conversions:index * conversions + trim.CONVERSIONS])
         paths.append(folder / f"record_{tag}.csv")
-        trim.write_record(paths[-1], current, trim.MEASURED_CODE, [record.code for record in records],
-                          [record.fractional for record in records], [int(record.ovr) for record in records])
+        trim.write_record(paths[-1], current, trim.MEASURED_CODE, codes, ovr,
+                          comment=f"written by felsic_ion.model from the model's pins, {parameters_path}")
     return paths
 
 

@@ -1,11 +1,20 @@
-"""The trim code from two conversion records taken at trim code 31.
+"""The trim code from two tester records of 32 conversions each, taken at trim code 31.
 
-    gain = (F_high - F_low) / (I_high - I_low)       codes per ampere, ideally 64 / Iref
-    Iref(code) = Iref(31) (88 + code) / 119          xschem/reference.sch
+A record holds what a tester reads at the pins after each conversion: code[7:0], valid and ovr. With
+the residue carried from one conversion to the next, a code is 64 Iin/Iref + pedestal + r(n-1) - r(n),
+so the mean of N successive codes at one current is 64 Iin/Iref + pedestal within 1/N LSB:
+
+    gain = (mean_high - mean_low) / (I_high - I_low)  codes per ampere, ideally 64 / Iref
+    Iref(code) = Iref(31) (88 + code) / 119           xschem/reference.sch
     gain(code) = gain(31) 119 / (88 + code)
 
-The code chosen is the one whose gain lies nearest 64 / 50 nA. The records are taken at code 31, the
+The pedestal cancels in the difference, and two means of 32 put the gain within about 0.04%. The
+code chosen is the one whose gain lies nearest 64 / 50 nA. The records are taken at code 31, the
 highest Iref, so that the high tester current stays below over-range across the whole trim span.
+
+A record is a title line, a header naming the columns, and one row for each conversion. Further
+lines that begin with '#' are comments. A fractional column, which no pin gives, may stand in the
+header; it is never read.
 
     python3 -m felsic_ion.trim LOW.csv HIGH.csv
 """
@@ -24,9 +33,10 @@ MEASURED_CODE = 31
 FIXED_UNITS = 88                                # always-on trim units
 TARGET_GAIN = RUNUP_CLOCKS / IREF_NOMINAL       # codes per ampere
 CODE_MAX = 255
-FRACTIONAL_SLACK = 2                            # codes; beyond, a garbled row
+CODE_SPREAD = 2                                 # codes at one current; beyond, a garbled record
 TITLE = "# felsic-ion conversion record"
-COLUMNS = ("tester_current_a", "trim_code", "code", "fractional", "ovr")
+COLUMNS = ("tester_current_a", "trim_code", "code", "valid", "ovr")
+IGNORED = ("fractional",)
 
 
 class TrimError(WaveformError):
@@ -38,43 +48,53 @@ class Record(NamedTuple):
     tester_current: float
     trim_code: int
     codes: tuple
-    fractional: tuple
 
     @property
-    def mean_fractional(self):
-        return sum(self.fractional) / len(self.fractional)
+    def mean_code(self):
+        return sum(self.codes) / len(self.codes)
 
 
-def write_record(path, tester_current, trim_code, codes, fractional, ovr=None):
-    """One tester current's conversions, in the form read_record reads."""
+def write_record(path, tester_current, trim_code, codes, ovr=None, comment=None):
+    """One tester current's conversions, each with valid, in the form read_record reads."""
     ovr = [0] * len(codes) if ovr is None else list(ovr)
-    if not len(codes) == len(fractional) == len(ovr):
-        raise TrimError(f"{path}: {len(codes)} codes, {len(fractional)} fractional codes, {len(ovr)} ovr flags")
-    rows = [f"{float(tester_current)!r},{int(trim_code)},{int(code)},{float(value)!r},{int(flag)}"
-            for code, value, flag in zip(codes, fractional, ovr)]
-    Path(path).write_text("\n".join([TITLE, ",".join(COLUMNS), *rows]) + "\n")
+    if len(codes) != len(ovr):
+        raise TrimError(f"{path}: {len(codes)} codes and {len(ovr)} ovr flags")
+    rows = [f"{float(tester_current)!r},{int(trim_code)},{int(code)},1,{int(flag)}" for code, flag in zip(codes, ovr)]
+    comments = [f"# {line}" for line in comment.splitlines()] if comment else []
+    Path(path).write_text("\n".join([TITLE, *comments, ",".join(COLUMNS), *rows]) + "\n")
 
 
-def _row(path, number, line):
+def _header(path, line):
+    names = [word.strip() for word in line.split(",")]
+    missing = [name for name in COLUMNS if name not in names]
+    unknown = [name for name in names if name not in COLUMNS + IGNORED]
+    if missing or unknown or len(set(names)) != len(names):
+        raise TrimError(f"{path}: the header '{line}' is not the columns {','.join(COLUMNS)}"
+                        + (f" (no column {', '.join(missing)})" if missing else "")
+                        + (f" (unknown column {', '.join(unknown)})" if unknown else ""))
+    return {name: names.index(name) for name in COLUMNS}, len(names)
+
+
+def _row(path, number, line, places, width):
     words = [word.strip() for word in line.split(",")]
-    if len(words) != len(COLUMNS):
-        raise TrimError(f"{path}:{number}: {len(words)} values for {len(COLUMNS)} columns")
+    if len(words) != width:
+        raise TrimError(f"{path}:{number}: {len(words)} values for {width} columns")
     try:
-        current, fractional = float(words[0]), float(words[3])
-        trim_code, code, ovr = int(words[1]), int(words[2]), int(words[4])
+        current = float(words[places["tester_current_a"]])
+        trim_code, code, valid, ovr = (int(words[places[name]]) for name in ("trim_code", "code", "valid", "ovr"))
     except ValueError:
         raise TrimError(f"{path}:{number}: not a number in '{line}'") from None
-    if ovr not in (0, 1):
-        raise TrimError(f"{path}:{number}: ovr {ovr}, not 0 or 1")
+    if valid not in (0, 1) or ovr not in (0, 1):
+        raise TrimError(f"{path}:{number}: valid {valid} and ovr {ovr}, each 0 or 1")
+    if not valid:
+        raise TrimError(f"{path}:{number}: valid 0, so the code is no conversion's; record codes with valid only")
     if ovr:
         raise TrimError(f"{path}:{number}: over-range (ovr = 1); the tester current is too high")
-    if not (math.isfinite(current) and math.isfinite(fractional)):
-        raise TrimError(f"{path}:{number}: a value is not finite")
+    if not math.isfinite(current):
+        raise TrimError(f"{path}:{number}: the tester current is not finite")
     if not 0 <= code <= CODE_MAX:
         raise TrimError(f"{path}:{number}: code {code} outside 0 to {CODE_MAX}")
-    if abs(fractional - code) > FRACTIONAL_SLACK:
-        raise TrimError(f"{path}:{number}: fractional code {fractional} far from code {code}, a garbled record")
-    return current, trim_code, code, fractional
+    return current, trim_code, code
 
 
 def read_record(path, conversions=CONVERSIONS):
@@ -86,20 +106,26 @@ def read_record(path, conversions=CONVERSIONS):
              enumerate(path.read_text(errors="replace").splitlines(), start=1) if line.strip()]
     if not lines or lines[0][1] != TITLE:
         raise TrimError(f"{path}: the first line is not '{TITLE}'")
-    if len(lines) < 2 or [word.strip() for word in lines[1][1].split(",")] != list(COLUMNS):
-        raise TrimError(f"{path}: the second line is not the header '{','.join(COLUMNS)}'")
+    lines = [(number, line) for number, line in lines[1:] if not line.startswith("#")]
+    if not lines or not {word.strip() for word in lines[0][1].split(",")} & set(COLUMNS + IGNORED):
+        raise TrimError(f"{path}: no header after the title, the columns {','.join(COLUMNS)}")
+    places, width = _header(path, lines[0][1])
 
-    rows = [_row(path, number, line) for number, line in lines[2:]]
+    rows = [_row(path, number, line, places, width) for number, line in lines[1:]]
     if len(rows) != conversions:
         raise TrimError(f"{path}: {len(rows)} conversions, {conversions} expected")
-    currents, trim_codes, codes, fractional = zip(*rows)
+    currents, trim_codes, codes = zip(*rows)
     if len(set(currents)) != 1:
         raise TrimError(f"{path}: more than one tester current")
     if len(set(trim_codes)) != 1:
         raise TrimError(f"{path}: more than one trim code")
     if not currents[0] > 0 or not 0 <= trim_codes[0] < TRIM_CODES:
         raise TrimError(f"{path}: tester current {currents[0]} A at trim code {trim_codes[0]}")
-    return Record(path, currents[0], trim_codes[0], codes, fractional)
+    # successive codes at one current differ by the residue's change, under 1 LSB, and the noise
+    if max(codes) - min(codes) > CODE_SPREAD:
+        raise TrimError(f"{path}: codes {min(codes)} to {max(codes)} at one current, more than {CODE_SPREAD} "
+                        "apart: a garbled record or a current that moved")
+    return Record(path, currents[0], trim_codes[0], codes)
 
 
 def gain_at_31(low, high):
@@ -114,8 +140,11 @@ def gain_at_31(low, high):
     if low.tester_current > high.tester_current:
         raise TrimError(f"{low.path} at {low.tester_current:.4g} A is above {high.path} at "
                         f"{high.tester_current:.4g} A: the records look swapped, the low current comes first")
+    if not high.mean_code > low.mean_code:
+        raise TrimError(f"mean codes {low.mean_code:.4f} at {low.tester_current:.4g} A and {high.mean_code:.4f} "
+                        f"at {high.tester_current:.4g} A: the codes fall as the current rises")
     # runup 1: codes per ampere, not per clock
-    return gain(low.mean_fractional, low.tester_current, high.mean_fractional, high.tester_current, runup=1)
+    return gain(low.mean_code, low.tester_current, high.mean_code, high.tester_current, runup=1)
 
 
 def gain_at_code(gain_31, code):

@@ -93,3 +93,17 @@ def write_channel(table, path):
     data = np.column_stack([table[short] for short in columns])
     header = " ".join(["time"] + [names[short] for short in columns[1:]])
     np.savetxt(path, data, fmt="%.10e", header=header, comments="")
+
+
+def integer_codes(currents, iref=50e-9, pedestal=0.0, residue=0.5, runup=64):
+    """The codes of an ideal dual-slope converter with the residue carried, in LSB of Iref T: each
+    run-up adds runup Iin/Iref + pedestal below the trip point, and the run-down counts clocks until
+    vint has passed it, leaving the residue r above it, 0 < r <= 1, for the next conversion.
+    residue is the one left before the first conversion."""
+    below, codes = -residue, []
+    for current in currents:
+        below += runup * current / iref + pedestal
+        count = int(np.floor(below)) + 1 if below >= 0 else 0
+        below -= count
+        codes.append(count)
+    return codes

@@ -137,7 +137,10 @@ def test_model_run_refuses_a_model_that_is_not_built(tmp_path, monkeypatch):
 def test_trim_on_the_model_brings_a_12_percent_low_reference_within_half_a_percent(tmp_path):
     path = _parameters(tmp_path / "parameters.txt", iref_mid=44e-9, pedestal_lsb=0.3)
     low, high = model.trim_records(tmp_path, path)
-    code = trim.code_for_gain(trim.gain_at_31(trim.read_record(low), trim.read_record(high)))
+    assert low.read_text().splitlines()[2] == "tester_current_a,trim_code,code,valid,ovr"
+    gain_31 = trim.gain_at_31(trim.read_record(low), trim.read_record(high))
+    assert gain_31 == pytest.approx(64 / (44e-9 * 119 / 103.5), rel=4e-4)
+    code = trim.code_for_gain(gain_31)
     assert code == 30
     assert abs(44e-9 * (88 + code) / 103.5 / 50e-9 - 1) < 0.005
     assert model.trimmed(tmp_path / "tool", path)[0] == 30

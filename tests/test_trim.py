@@ -1,4 +1,3 @@
-import math
 import re
 import subprocess
 import sys
@@ -6,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from dual_slope import integer_codes
 from felsic_ion.trim import (CONVERSIONS, TARGET_GAIN, TrimError, code_for_gain, gain_at_31, read_record,
                              write_record)
 from felsic_ion.waveform import WaveformError
@@ -16,11 +16,10 @@ LOW, HIGH = CASES / "low_20na.csv", CASES / "high_160na.csv"
 IREF_TARGET = 50e-9
 
 
-def _write(path, current, iref_31, pedestal=0.7, trim_code=31):
-    """Codes 64 I / Iref + pedestal, dithered +-0.06 about the mean."""
-    mean = 64 * current / iref_31 + pedestal
-    fractional = [mean + 0.06 * (-1) ** index for index in range(CONVERSIONS)]
-    write_record(path, current, trim_code, [math.floor(value) for value in fractional], fractional)
+def _write(path, current, iref_31, pedestal=0.7, trim_code=31, residue=0.5):
+    """32 codes of the ideal converter with the residue carried, after a priming conversion."""
+    codes = integer_codes([current] * (CONVERSIONS + 1), iref_31, pedestal, residue)[1:]
+    write_record(path, current, trim_code, codes)
     return path
 
 
@@ -29,33 +28,51 @@ def _run(*paths):
                           capture_output=True, text=True)
 
 
-# Iref(31) 55 nA, pedestal 0.7 codes: F = 64 I / 55 nA + 0.7, 23.97 at 20 nA and 186.88 at 160 nA.
-# gain(31) = 162.91 / 140 nA = 1.16364 per nA = 64 / 55 nA.
+# The case files (tests/cases/trim/generate.py): Iref(31) 55 nA, pedestal 0.7 LSB, 64 I / 55 nA + 0.7
+# is 23.973 at 20 nA and 186.882 at 160 nA; the mean codes read 23.96875 and 186.875.
+# gain(31) = 162.90625 / 140 nA = 1.163616 per nA, 64 / 55 nA less 0.002%.
 # 88 + c = 119 x 50 / 55 = 108.18: code 20, gain +0.17% (21 gives -0.75%).
 # A gain off by 2 wants code 128 or -34 and code 0 as the reference point wants -8, all out of range;
 # the swapped records are refused.
 def test_known_answer_through_the_command():
     done = _run(LOW, HIGH)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["trim_code = 20", "gain_code31_per_na = 1.16364",
-                                        "iref_code31_na = 55.000", "predicted_gain_error_pct = 0.168"]
+    assert done.stdout.splitlines() == ["trim_code = 20", "gain_code31_per_na = 1.16362",
+                                        "iref_code31_na = 55.001", "predicted_gain_error_pct = 0.167"]
 
 
 def test_known_answer_through_the_functions():
     gain_31 = gain_at_31(read_record(LOW), read_record(HIGH))
-    assert gain_31 == pytest.approx(64 / 55e-9, rel=1e-5)
+    assert gain_31 == pytest.approx(64 / 55e-9, rel=4e-4)
     assert code_for_gain(gain_31) == 20
 
 
-def test_an_iref_12_percent_low_is_trimmed_within_half_a_percent(tmp_path):
+@pytest.mark.parametrize("residue", [0.01, 0.5, 1.0])
+@pytest.mark.parametrize("current", [20e-9, 77.7e-9, 180e-9])
+def test_the_mean_of_32_codes_lies_within_one_32nd_of_an_lsb(current, residue):
+    codes = integer_codes([current] * CONVERSIONS, 53.3e-9, 0.4, residue)
+    assert abs(sum(codes) / CONVERSIONS - (64 * current / 53.3e-9 + 0.4)) <= 1 / CONVERSIONS + 1e-12
+
+
+@pytest.mark.parametrize("residue", [0.01, 0.33, 0.5, 0.77, 1.0])
+def test_an_iref_12_percent_low_is_trimmed_within_half_a_step(tmp_path, residue):
     i0 = 44e-9                                  # 88 + c = 50 / 44 x 103.5 = 117.61: code 30
     iref_31 = i0 * 119 / 103.5
-    low = read_record(_write(tmp_path / "low.csv", 20e-9, iref_31))
-    high = read_record(_write(tmp_path / "high.csv", 160e-9, iref_31))
-    code = code_for_gain(gain_at_31(low, high))
+    low = read_record(_write(tmp_path / "low.csv", 20e-9, iref_31, residue=residue))
+    high = read_record(_write(tmp_path / "high.csv", 180e-9, iref_31, residue=1.01 - residue))
+    gain_31 = gain_at_31(low, high)
+    assert gain_31 == pytest.approx(64 / iref_31, rel=4e-4)
+    code = code_for_gain(gain_31)
     residual = IREF_TARGET / (i0 * (88 + code) / 103.5) - 1
-    assert code == 30 and abs(residual) < 0.005
+    assert code == 30 and abs(residual) < 0.5 / (88 + code)
 
+
+@pytest.mark.parametrize("iref_31", [50.5e-9, 54.1e-9, 57.5e-9, 62.0e-9, 66.3e-9])
+def test_the_gain_from_two_means_lies_within_four_hundredths_of_a_percent(tmp_path, iref_31):
+    for residue in (0.02, 0.5, 0.98):
+        low = read_record(_write(tmp_path / "low.csv", 20e-9, iref_31, residue=residue))
+        high = read_record(_write(tmp_path / "high.csv", 180e-9, iref_31, residue=1 - residue))
+        assert abs(gain_at_31(low, high) * iref_31 / 64 - 1) < 4e-4
 
 
 @pytest.mark.parametrize("wanted, chosen", [(12.4, 12), (12.6, 13), (12.499, 13),   # 0.499/100 > 0.501/101
@@ -88,10 +105,14 @@ def test_equal_currents_or_falling_codes_fail(tmp_path):
 DAMAGES = {                                     # damage: what the refusal says
     "non-number": "not a number",
     "missing column": "4 values for 5 columns",
-    "no header": "header",
+    "no header": "no header",
+    "no valid column": "no column valid",
+    "unknown column": "unknown column temperature",
     "31 rows": "31 conversions, 32 expected",
-    "ovr": "low.csv:15: over-range",
-    "far fractional": "far from code",
+    "valid 0": "low.csv:12: valid 0",
+    "ovr": "low.csv:16: over-range",
+    "code 256": "code 256 outside 0 to 255",
+    "far code": "codes 23 to 27 at one current",
     "two currents": "more than one tester current",
     "trim code 16": "trim code 16",
     "missing file": "no such file",
@@ -102,26 +123,35 @@ def _damaged(tmp_path, damage):
     path = tmp_path / "low.csv"
     if damage == "missing file":
         return path
-    title, header, *lines = LOW.read_text().splitlines()
+    title, comment, header, *lines = LOW.read_text().splitlines()
     rows = [line.split(",") for line in lines]
     if damage == "non-number":
-        rows[5][3] = "24.O327"
+        rows[5][2] = "2A"
     elif damage == "missing column":
         del rows[7][4]
     elif damage == "no header":
         header = None
+    elif damage == "no valid column":                 # the layout of release 0.3, fractional in valid's place
+        header = header.replace("valid", "fractional")
+    elif damage == "unknown column":
+        header += ",temperature"
+        rows = [row + ["27"] for row in rows]
     elif damage == "31 rows":
         del rows[-1]
+    elif damage == "valid 0":
+        rows[8][3] = "0"                        # line 12
     elif damage == "ovr":
-        rows[12][4] = "1"                       # line 15
-    elif damage == "far fractional":
-        rows[3][3] = "26.5"
+        rows[12][4] = "1"                       # line 16
+    elif damage == "code 256":
+        rows[3][2] = "256"
+    elif damage == "far code":
+        rows[3][2] = "27"
     elif damage == "two currents":
         rows[9][0] = "2.1e-08"
     elif damage == "trim code 16":
         for row in rows:
             row[1] = "16"
-    path.write_text("\n".join([title, *[header] * (header is not None), *map(",".join, rows)]) + "\n")
+    path.write_text("\n".join([title, comment, *[header] * (header is not None), *map(",".join, rows)]) + "\n")
     return path
 
 
@@ -138,10 +168,28 @@ def test_a_damaged_record_fails_in_the_command(tmp_path, damage):
     assert done.stderr.startswith("trim: ") and DAMAGES[damage] in done.stderr
 
 
+def _with_fractional(source, path, values, first):
+    """source with a fractional column of the given values, placed first or last."""
+    title, comment, header, *lines = source.read_text().splitlines()
+    join = (lambda row, extra: f"{extra},{row}") if first else (lambda row, extra: f"{row},{extra}")
+    rows = [join(line, value) for line, value in zip(lines, values)]
+    path.write_text("\n".join([title, comment, join(header, "fractional"), *rows]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_a_fractional_column_is_never_read(tmp_path, first):
+    """Fractional codes that would give twice the gain, or no number at all, change nothing."""
+    low = _with_fractional(LOW, tmp_path / "low.csv", ["11.98"] * CONVERSIONS, first)
+    high = _with_fractional(HIGH, tmp_path / "high.csv", ["n/a"] * CONVERSIONS, first)
+    assert read_record(low).codes == read_record(LOW).codes
+    assert gain_at_31(read_record(low), read_record(high)) == gain_at_31(read_record(LOW), read_record(HIGH))
+    assert _run(low, high).stdout == _run(LOW, HIGH).stdout
+
+
 def test_write_then_read_round_trips(tmp_path):
-    codes = list(range(100, 100 + CONVERSIONS))
-    fractional = [code + 0.1 + index / 1000 for index, code in enumerate(codes)]
-    write_record(tmp_path / "record.csv", 1.234e-7, 31, codes, fractional)
+    codes = [100 + index % 2 for index in range(CONVERSIONS)]
+    write_record(tmp_path / "record.csv", 1.234e-7, 31, codes, comment="two\nlines")
     record = read_record(tmp_path / "record.csv")
     assert (record.tester_current, record.trim_code) == (1.234e-7, 31)
-    assert list(record.codes) == codes and list(record.fractional) == fractional
+    assert list(record.codes) == codes and record.mean_code == 100.5
