@@ -356,3 +356,29 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   that length let a fourth conversion finish, at 10% again because the bench's two-bit count of
   run-ups wrapped, and the first CI run failed the row on the count; the bench now judges the first
   three valid conversions and checks that their currents rise.
+
+## Release 0.4: the trim from integer codes, the run-up decision's history, first valid
+- The trim tool read each conversion's fractional code, which no pin gives. It now reads 32 codes
+  with valid and ovr at each tester current and takes the gain from their means; with the residue
+  carried a mean is within 1/32 LSB, so the gain is within about 0.04% (tests/test_trim.py, on codes
+  of an ideal dual-slope converter). The model writes its records from its pins. The inl bench
+  (`signoff sim signoff/felsic_ion.toml inl`, model from block runs with the OTA and comparator
+  extracted, the other blocks schematic) read trim codes 15, 24 and 5 and model gain errors -0.285%
+  at tt, -0.036% at ss_cold and +0.406% at ff_hot; with the planted trim-bit fault on a copy, -3.10%
+  at tt (code 18). The gain and drift benches were not rerun at every corner here.
+- The model's test of a garbled parameter file passed on any BenchError, so it passed in a clone
+  where build/model/conversions.vvp was missing. A failed model run now reports its FATAL line, the
+  tests match their messages, and `make test` builds the model first.
+- cmp_en is decoded from runup_count 59, so the comparator decides in run-up clocks 61 and 62 before
+  the run-up's own decision in clock 63, as it does through a run-down. The controller's bench
+  requires those two pulses; the release 0.3 decode (from 61) fails it in every conversion.
+- The bench's first case with the comparator's offset at +7.5 mV put the offset back between two
+  conversions, and the next code read 75 clocks where 76.8 were expected: the trip point had moved
+  1.9 LSB. The offset now changes only inside a hold. With a zero input after a hold the first valid
+  came after 1 conversion at +7.5 mV and after 5 at -7.5 mV (pedestal 0.38 LSB, 1.5 mV a
+  conversion; logic/run.sh). Four conversions at 260 nA gave one valid pulse, with ovr, and back at
+  100 nA valid returned at the second conversion.
+- cmp's input delay in flow/constraint.sdc is 82% of the period: a decision of little overdrive can
+  reach cmp 80 ns after the falling sampling edge, 205 ns after the rising edge. The flow (flow/run.sh)
+  closed with 43.84 ns setup slack at the slow corner, on cmp to the dn flop, and 0.099 ns hold slack
+  at the fast corner, on rst_n's removal path as before.
