@@ -19,8 +19,8 @@ module controller_tb;
   localparam int  ZERO_CODE      = 2;       // the specification's zero code, LSB
   localparam real SLOW_OVERDRIVE = 1e-3;    // below it a decision may reach cmp at the edge (R1)
   localparam real OFFSET_3SIGMA  = 7.5e-3;  // V, the comparator's offset at 3 sigma
-  localparam int  FIRST_VALID_LATEST = 7;   // conversions before the first valid after a hold
-  localparam int  FIRST_VALID_WALKED = 4;   // the least of them with the offset against the pedestal
+  localparam int  WALK_LEAST     = 4;       // conversions without a run-down after a hold, zero input,
+  localparam int  WALK_MOST      = 7;       // the offset at -3 sigma, pedestal 1 to 1.8 mV
   localparam real TIME_LIMIT     = 9e6;     // ns
 
   // CHANNEL
@@ -56,6 +56,7 @@ module controller_tb;
   int zero_conversions = 0, overrange_conversions = 0, timeouts = 0, holds = 0;
   int gated_pulses = 0, edge_decisions = 0, late_decisions = 0, late_conversions_checked = 0;
   int before_valid_offset_plus = -1, before_valid_offset_minus = -1;
+  int walked_offset_plus = -1, walked_offset_minus = -1;
   int overrange_valids = -1, overrange_valids_ovr = -1, overrange_return_valid = -1;
 
   // CLOCK GATE: sg13g2_lgcp_1 passes clock m's pulse only if cmp_en was high at the end of clock m-1
@@ -332,14 +333,16 @@ module controller_tb;
 
   // VALID PULSES AND RUN-UPS, counted while a case asks; a valid before the first run-up counted
   // belongs to an earlier conversion
-  logic counting = 1'b0, counted_up = 1'b0;
+  logic counting = 1'b0, counted_up = 1'b0, counted_dn = 1'b0;
   int   counted_runups = 0, counted_valids = 0, counted_ovr = 0, first_valid_runup = 0;
+  int   first_rundown_runup = 0;       // the run-up of the first run-down counted
   int   valid_runup [0:15];            // the run-up of each valid pulse counted
   logic valid_ovr [0:15];
 
   always @(negedge clk)
     if (counting) begin
       if (up && !counted_up) counted_runups++;
+      if (dn && !counted_dn && first_rundown_runup == 0) first_rundown_runup = counted_runups;
       if (valid === 1'b1 && counted_runups > 0) begin
         if (counted_valids < 16) begin
           valid_runup[counted_valids] = counted_runups;
@@ -350,6 +353,7 @@ module controller_tb;
         if (counted_valids == 1) first_valid_runup = counted_runups;
       end
       counted_up = up;
+      counted_dn = dn;
     end
 
   task automatic start_counting;
@@ -357,7 +361,9 @@ module controller_tb;
     counted_valids = 0;
     counted_ovr = 0;
     first_valid_runup = 0;
+    first_rundown_runup = 0;
     counted_up = up;
+    counted_dn = dn;
     counting = 1'b1;
   endtask
 
@@ -394,9 +400,10 @@ module controller_tb;
   endtask
 
   // FIRST VALID AFTER A HOLD (X4): a zero input with the comparator's offset at offset. vint starts at
-  // vcm, so it starts below the trip point for a positive offset and above it for a negative one,
-  // where only the pedestal walks it down; the count is of the conversions before the first valid.
-  task automatic first_valid_case(input real offset, input string name, output int waited);
+  // vcm, below the trip point for a positive offset. For a negative one it starts above, and only the
+  // pedestal walks it down, one conversion without a run-down at a time, until a run-down ends on a
+  // trip and primes; the conversion after it gives the first valid.
+  task automatic first_valid_case(input real offset, input string name, output int waited, output int walked);
     real offset_before;
     case_name = name;
     wait (up === 1'b0);
@@ -409,16 +416,18 @@ module controller_tb;
     repeat (20) @(negedge clk);
     #10 run = 1'b1;
     start_counting;
-    while (counted_valids == 0 && counted_runups <= FIRST_VALID_LATEST + 3) @(negedge clk);
-    waited = counted_valids == 0 ? -1 : first_valid_runup - 1;
+    while (counted_valids == 0 && counted_runups <= WALK_MOST + 4) @(negedge clk);
     counting = 1'b0;
+    waited = counted_valids == 0 ? -1 : first_valid_runup - 1;
+    walked = first_rundown_runup - 1;
     if (waited < 0)
       fail($sformatf("no valid in %0d conversions after the hold", counted_runups));
-    else if (waited > FIRST_VALID_LATEST)
-      fail($sformatf("%0d conversions waited the first valid after the hold", waited));
-    if (offset < 0 && waited >= 0 && waited < FIRST_VALID_WALKED)
-      fail($sformatf("only %0d conversions waited the first valid where the pedestal walks %.1f mV",
-                     waited, -offset * 1e3));
+    else if (waited != walked + 1)
+      fail($sformatf("the first valid after %0d conversions, the first run-down in conversion %0d", waited, walked + 1));
+    if (offset > 0 && walked != 0)
+      fail($sformatf("%0d conversions without a run-down where vint starts below the trip point", walked));
+    if (offset < 0 && (walked < WALK_LEAST || walked > WALK_MOST))
+      fail($sformatf("%0d conversions without a run-down where the pedestal walks %.1f mV", walked, -offset * 1e3));
     repeat (3) convert(0.0);
 
     // the trip point moves with the offset, so it returns during a hold
@@ -456,6 +465,8 @@ module controller_tb;
     $display("late_conversions_checked = %0d", late_conversions_checked);
     $display("before_valid_offset_plus = %0d", before_valid_offset_plus);
     $display("before_valid_offset_minus = %0d", before_valid_offset_minus);
+    $display("without_rundown_offset_plus = %0d", walked_offset_plus);
+    $display("without_rundown_offset_minus = %0d", walked_offset_minus);
     $display("overrange_valid_pulses = %0d", overrange_valids);
     $display("overrange_valid_pulses_ovr = %0d", overrange_valids_ovr);
     $display("overrange_return_valid_conversion = %0d", overrange_return_valid);
@@ -532,8 +543,8 @@ module controller_tb;
                      overrange_return_valid));
 
     // FIRST VALID AFTER A HOLD with the comparator's offset at +-3 sigma and a zero input
-    first_valid_case(OFFSET_3SIGMA, "offset +7.5 mV, zero input", before_valid_offset_plus);
-    first_valid_case(-OFFSET_3SIGMA, "offset -7.5 mV, zero input", before_valid_offset_minus);
+    first_valid_case(OFFSET_3SIGMA, "offset +7.5 mV, zero input", before_valid_offset_plus, walked_offset_plus);
+    first_valid_case(-OFFSET_3SIGMA, "offset -7.5 mV, zero input", before_valid_offset_minus, walked_offset_minus);
 
     // HOLD: run and rst_n falling in a run-up, ready in a run-down
     hold_case(0, "run low", 1'b0);

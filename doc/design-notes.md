@@ -375,8 +375,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - The bench's first case with the comparator's offset at +7.5 mV put the offset back between two
   conversions, and the next code read 75 clocks where 76.8 were expected: the trip point had moved
   1.9 LSB. The offset now changes only inside a hold. With a zero input after a hold the first valid
-  came after 1 conversion at +7.5 mV and after 5 at -7.5 mV (pedestal 0.38 LSB, 1.5 mV a
-  conversion; logic/run.sh). Four conversions at 260 nA gave one valid pulse, with ovr, and back at
+  came after 1 conversion at +7.5 mV and after 5 at -7.5 mV, 4 without a run-down and the priming
+  one (pedestal 0.38 LSB, 1.5 mV a conversion; logic/run.sh). Four conversions at 260 nA gave one valid pulse, with ovr, and back at
   100 nA valid returned at the second conversion.
 - cmp's input delay in flow/constraint.sdc is 82% of the period: a decision of little overdrive can
   reach cmp 80 ns after the falling sampling edge, 205 ns after the rising edge. The flow (flow/run.sh)
