@@ -365,13 +365,17 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   (`signoff sim signoff/felsic_ion.toml inl`, model from block runs with the OTA and comparator
   extracted, the other blocks schematic) read trim codes 15, 24 and 5 and model gain errors -0.285%
   at tt, -0.036% at ss_cold and +0.406% at ff_hot; with the planted trim-bit fault on a copy, -3.10%
-  at tt (code 18). The gain and drift benches were not rerun at every corner here.
+  at tt (code 18). The gain bench at tt (the same blocks extracted) took code 15 from the tool
+  (predicted -0.272%) and read -0.304% on the channel in transistors; the drift bench and the gain
+  bench at ss_cold and ff_hot were not rerun.
 - The model's test of a garbled parameter file passed on any BenchError, so it passed in a clone
   where build/model/conversions.vvp was missing. A failed model run now reports its FATAL line, the
   tests match their messages, and `make test` builds the model first.
 - cmp_en is decoded from runup_count 59, so the comparator decides in run-up clocks 61 and 62 before
   the run-up's own decision in clock 63, as it does through a run-down. The controller's bench
-  requires those two pulses; the release 0.3 decode (from 61) fails it in every conversion.
+  requires those two pulses; the release 0.3 decode (from 61) fails it in every conversion. The zero
+  bench at tt on two mismatch samples with this controller read zero_code 0 and pedestals of 0.284
+  and 0.301 LSB; the other channel benches were not rerun.
 - The bench's first case with the comparator's offset at +7.5 mV put the offset back between two
   conversions, and the next code read 75 clocks where 76.8 were expected: the trip point had moved
   1.9 LSB. The offset now changes only inside a hold. With a zero input after a hold the first valid
