@@ -374,7 +374,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - cmp_en is decoded from runup_count 59, so the comparator decides in run-up clocks 61 and 62 before
   the run-up's own decision in clock 63, as it does through a run-down. The controller's bench
   requires those two pulses; the release 0.3 decode (from 61) fails it in every conversion. The zero
-  bench at tt on two mismatch samples with this controller read zero_code 0 and pedestals of 0.284
+  bench at tt (OTA and comparator extracted) on two mismatch samples with this controller read zero_code 0 and pedestals of 0.284
   and 0.301 LSB; the other channel benches were not rerun.
 - The bench's first case with the comparator's offset at +7.5 mV put the offset back between two
   conversions, and the next code read 75 clocks where 76.8 were expected: the trip point had moved
