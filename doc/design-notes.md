@@ -386,3 +386,18 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   reach cmp 80 ns after the falling sampling edge, 205 ns after the rising edge. The flow (flow/run.sh)
   closed with 43.84 ns setup slack at the slow corner, on cmp to the dn flop, and 0.099 ns hold slack
   at the fast corner, on rst_n's removal path as before.
+- Every whole-channel deck now runs through felsic_ion/ladder.py. A run that ngspice ends with
+  'Timestep too small' runs again from t = 0 with its largest step halved (20, 10, 5 ns), at most
+  twice; the first run that finishes gives the figures and the record ladder.txt in its folder keeps
+  every try with its CPU seconds and the time of each stop. Only the stop decides: any other
+  failure, or a finished run with a figure out of its row, is never rerun. The first real case came
+  on the convert bench's 90% deck at ss_cold (`signoff sim signoff/felsic_ion.toml convert --corner
+  ss_cold`, OTA and comparator extracted): it stopped at 71.2 us after 110 CPU s at 20 ns and
+  finished at 10 ns (558 CPU s, code error +0.36 LSB).
+- The convert bench runs a 10% deck and a 90% deck, each with its own priming; the 90% deck primes at
+  10%, so that its priming run-down is short. The split does not bring the 90% deck within 6 CPU
+  minutes: its first try took 527 s at tt and 551 s at ff_hot (the 10% deck 200 and 221 s), because
+  its two judged conversions are 456 run-down clocks. A run-down clock takes about 75 accepted time
+  points against 45 for a clock at rest, almost all within a few nanoseconds of the two clock edges,
+  and each time point costs about 9 ms of device evaluation. The largest step hardly matters: the
+  10 ns rerun at ss_cold took about what a 20 ns first try takes.
