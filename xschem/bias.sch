@@ -26,39 +26,45 @@ C {lab_pin.sym} -80 -320 0 1 {name=l13 lab=bias_p}
 C {lab_pin.sym} -120 -350 0 0 {name=l14 lab=bias_p}
 C {lab_pin.sym} -80 -380 0 1 {name=l15 lab=avdd}
 C {lab_pin.sym} -80 -350 0 1 {name=l16 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -200 0 0 {name=Mdiode l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -200 0 0 {name=Mdiode l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 1 {name=l17 lab=bias_n}
 C {lab_pin.sym} -420 -200 0 0 {name=l18 lab=bias_n}
 C {lab_pin.sym} -380 -170 0 1 {name=l19 lab=avss}
 C {lab_pin.sym} -380 -200 0 1 {name=l20 lab=avss}
-T {W/L=2.5: weak inversion, PTAT current} -330 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 -200 0 0 {name=Mwide l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L=10: weak inversion, I*R holds over rppd} -330 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -200 0 0 {name=Mwide l=4u w=320u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -230 0 1 {name=l21 lab=bias_p}
 C {lab_pin.sym} -120 -200 0 0 {name=l22 lab=bias_n}
 C {lab_pin.sym} -80 -170 0 1 {name=l23 lab=degeneration}
 C {lab_pin.sym} -80 -200 0 1 {name=l24 lab=avss}
-T {K=8: 70 mV across Rdegeneration} -30 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -80 -100 0 0 {name=Rdegeneration w=5e-07 l=0.0001357 model=rppd body=avss spiceprefix=X b=1 m=1}
+T {K=8: Ut*ln(8) across Rdegeneration} -30 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -80 -100 0 0 {name=Rdegeneration w=5e-07 l=0.00011278 model=rppd body=avss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} -80 -130 0 1 {name=l25 lab=degeneration}
 C {lab_pin.sym} -80 -70 0 1 {name=l26 lab=avss}
-T {140k: 0.5 uA master current} -30 -110 0 0 0.2 0.2 {}
-T {start-up, no current once running} 200 -450 0 0 0.2 0.2 {}
+T {116k: 0.5 uA master current} -30 -110 0 0 0.2 0.2 {}
+T {start-up: weak DC path, cleared once running} 200 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -350 0 0 {name=Ckick model=cap_cmim w=1e-05 l=1e-05 spiceprefix=X m=1}
 C {lab_pin.sym} 200 -380 0 1 {name=l27 lab=avdd}
 C {lab_pin.sym} 200 -320 0 1 {name=l28 lab=start}
 T {150f: follows the supply ramp} 250 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -350 0 0 {name=Mstart_keeper l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -320 0 1 {name=l29 lab=start}
-C {lab_pin.sym} 380 -350 0 0 {name=l30 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -350 0 0 {name=Mstart_keeper l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -320 0 1 {name=l29 lab=keeper_mid}
+C {lab_pin.sym} 380 -350 0 0 {name=l30 lab=vcm}
 C {lab_pin.sym} 420 -380 0 1 {name=l31 lab=avdd}
 C {lab_pin.sym} 420 -350 0 1 {name=l32 lab=avdd}
-T {off, leakage keeps start defined} 470 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=Mstart_clear l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gate on vcm: 0.2 uA while vcm is low, 20 to 80 nA running} 470 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -270 0 0 {name=Mstart_keeper_lower l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -240 0 1 {name=l137 lab=start}
+C {lab_pin.sym} 380 -270 0 0 {name=l138 lab=vcm}
+C {lab_pin.sym} 420 -300 0 1 {name=l139 lab=keeper_mid}
+C {lab_pin.sym} 420 -270 0 1 {name=l140 lab=avdd}
+T {two of L=50u in series, 30 um2 of gate on vcm} 470 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=Mstart_clear l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l33 lab=start}
 C {lab_pin.sym} 180 -200 0 0 {name=l34 lab=bias_n}
 C {lab_pin.sym} 220 -170 0 1 {name=l35 lab=avss}
 C {lab_pin.sym} 220 -200 0 1 {name=l36 lab=avss}
-T {0.5 uA: beats 50 nA ramp coupling} 270 -210 0 0 0.2 0.2 {}
+T {1x Mdiode, 0.5 uA: beats keeper and ramp coupling} 270 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -200 0 0 {name=Mstart_kick l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l37 lab=bias_p}
 C {lab_pin.sym} 480 -200 0 0 {name=l38 lab=start}
@@ -71,29 +77,29 @@ C {lab_pin.sym} -420 100 0 0 {name=l42 lab=bias_p}
 C {lab_pin.sym} -380 70 0 1 {name=l43 lab=avdd}
 C {lab_pin.sym} -380 100 0 1 {name=l44 lab=avdd}
 T {2x: 1 uA} -330 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -380 200 0 0 {name=Rptat w=5e-07 l=0.000194 model=rppd body=avss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} -380 200 0 0 {name=Rptat w=5e-07 l=0.00028615 model=rppd body=avss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} -380 170 0 1 {name=l45 lab=vcm}
 C {lab_pin.sym} -380 230 0 1 {name=l46 lab=multiplier_top}
-T {400k: PTAT drop, slope trim} -330 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -380 300 0 0 {name=Rupper w=5e-07 l=0.0002426 model=rppd body=avss spiceprefix=X b=7 m=1}
+T {590k: PTAT drop, centres ss_cold against ff_hot} -330 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -380 300 0 0 {name=Rupper w=5e-07 l=0.00022259 model=rppd body=avss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} -380 270 0 1 {name=l47 lab=multiplier_top}
 C {lab_pin.sym} -380 330 0 1 {name=l48 lab=multiplier_gate}
-T {Rupper/Rlower sets k=1.83} -330 290 0 0 0.2 0.2 {}
+T {Rupper/Rlower sets k=1.76} -330 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -380 400 0 0 {name=Rlower w=5e-07 l=0.0002329 model=rppd body=avss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} -380 370 0 1 {name=l49 lab=multiplier_gate}
 C {lab_pin.sym} -380 430 0 1 {name=l50 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 330 0 0 {name=Mvgs l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 330 0 0 {name=Mvgs l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 300 0 1 {name=l51 lab=multiplier_top}
 C {lab_pin.sym} -220 330 0 0 {name=l52 lab=multiplier_gate}
 C {lab_pin.sym} -180 360 0 1 {name=l53 lab=avss}
 C {lab_pin.sym} -180 330 0 1 {name=l54 lab=avss}
-T {same density as Mdiode} -130 320 0 0 0.2 0.2 {}
+T {W/L=20: weak inversion, Vgs holds over rppd} -130 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=Cvcm model=cap_cmim w=5.16e-05 l=5.16e-05 spiceprefix=X m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l55 lab=vcm}
 C {lab_pin.sym} 0 230 0 1 {name=l56 lab=avss}
 T {4p: kickback vs start-up time} 50 190 0 0 0.2 0.2 {}
 T {1 uA sinks, cascode gate on vcm} 300 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=Msink_ota l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=Msink_ota l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l57 lab=sink_ota}
 C {lab_pin.sym} 280 200 0 0 {name=l58 lab=bias_n}
 C {lab_pin.sym} 320 230 0 1 {name=l59 lab=avss}
@@ -105,7 +111,7 @@ C {lab_pin.sym} 280 100 0 0 {name=l62 lab=vcm}
 C {lab_pin.sym} 320 130 0 1 {name=l63 lab=sink_ota}
 C {lab_pin.sym} 320 100 0 1 {name=l64 lab=avss}
 T {drain held near Vgs of Mdiode} 370 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 550 200 0 0 {name=Msink_cmp l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 200 0 0 {name=Msink_cmp l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 170 0 1 {name=l65 lab=sink_cmp}
 C {lab_pin.sym} 530 200 0 0 {name=l66 lab=bias_n}
 C {lab_pin.sym} 570 230 0 1 {name=l67 lab=avss}
@@ -115,7 +121,7 @@ C {lab_pin.sym} 570 70 0 1 {name=l69 lab=ib_cmp}
 C {lab_pin.sym} 530 100 0 0 {name=l70 lab=vcm}
 C {lab_pin.sym} 570 130 0 1 {name=l71 lab=sink_cmp}
 C {lab_pin.sym} 570 100 0 1 {name=l72 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=Msink_dump l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=Msink_dump l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l73 lab=sink_dump}
 C {lab_pin.sym} 780 200 0 0 {name=l74 lab=bias_n}
 C {lab_pin.sym} 820 230 0 1 {name=l75 lab=avss}
@@ -125,7 +131,7 @@ C {lab_pin.sym} 820 70 0 1 {name=l77 lab=ib_dump}
 C {lab_pin.sym} 780 100 0 0 {name=l78 lab=vcm}
 C {lab_pin.sym} 820 130 0 1 {name=l79 lab=sink_dump}
 C {lab_pin.sym} 820 100 0 1 {name=l80 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 200 0 0 {name=Msink_ref l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 200 0 0 {name=Msink_ref l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 170 0 1 {name=l81 lab=sink_ref}
 C {lab_pin.sym} 1030 200 0 0 {name=l82 lab=bias_n}
 C {lab_pin.sym} 1070 230 0 1 {name=l83 lab=avss}
@@ -162,7 +168,7 @@ C {lab_pin.sym} 180 650 0 0 {name=l104 lab=vcm}
 C {lab_pin.sym} 220 620 0 1 {name=l105 lab=avdd}
 C {lab_pin.sym} 220 650 0 1 {name=l106 lab=avdd}
 T {off below vcm + |Vtp|} 270 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=Msupply_load l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=Msupply_load l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 1 {name=l107 lab=supply_sense}
 C {lab_pin.sym} 180 800 0 0 {name=l108 lab=bias_n}
 C {lab_pin.sym} 220 830 0 1 {name=l109 lab=avss}
