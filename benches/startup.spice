@@ -26,7 +26,8 @@ meas tran last_out when error_worst=0.01 cross=last from=1u to=59u
 meas tran last_out_dip when error_worst=0.01 cross=last from=61u to=119u
 meas tran ready_rise when v(ready)=half rise=1
 meas tran ready_fall when v(ready)=half fall=1
-meas tran ready_rise_dip when v(ready)=half rise=2
+* the first rise once the dip holds avdd at 1.5 V: ready may follow avdd down through half of it
+meas tran ready_rise_dip when v(ready)=half rise=1 from=62u
 meas tran ready_dip_max max v(ready) from=62u to=66u
 meas tran vcm_end avg v(vcm) from=110u to=119u
 let settle_us = (last_out - 10u)*1e6

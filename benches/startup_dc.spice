@@ -18,6 +18,9 @@ xload_ref ib_ref ib_ref load_supply load_supply sg13_hv_pmos w=2u l=4u ng=1 m=1
 + v(xbias.supply_sense)={vdd} v(xbias.delay_bar)={vdd}
 + v(sense)={vdd} v(ib_ota)={vdd} v(ib_cmp)={vdd} v(ib_dump)={vdd} v(ib_ref)={vdd}
 
+* ngspice's shunts at 1e-15 S, so that only the devices' own currents can start the bias
+.option gmin=1e-15
+
 .save v(vcm) v(xbias.start) i(vsense)
 .control
 tran 10u 100m 0 10u uic

@@ -37,7 +37,7 @@ C {lab_pin.sym} -80 -230 0 1 {name=l21 lab=bias_p}
 C {lab_pin.sym} -120 -200 0 0 {name=l22 lab=bias_n}
 C {lab_pin.sym} -80 -170 0 1 {name=l23 lab=degeneration}
 C {lab_pin.sym} -80 -200 0 1 {name=l24 lab=avss}
-T {K=8: Ut*ln(8) across Rdegeneration} -30 -210 0 0 0.2 0.2 {}
+T {K=8: 60 mV across Rdegeneration at tt} -30 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -80 -100 0 0 {name=Rdegeneration w=5e-07 l=0.00011278 model=rppd body=avss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} -80 -130 0 1 {name=l25 lab=degeneration}
 C {lab_pin.sym} -80 -70 0 1 {name=l26 lab=avss}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 420 -320 0 1 {name=l29 lab=keeper_mid}
 C {lab_pin.sym} 380 -350 0 0 {name=l30 lab=vcm}
 C {lab_pin.sym} 420 -380 0 1 {name=l31 lab=avdd}
 C {lab_pin.sym} 420 -350 0 1 {name=l32 lab=avdd}
-T {gate on vcm: 0.2 uA while vcm is low, 20 to 80 nA running} 470 -360 0 0 0.2 0.2 {}
+T {gate on vcm: 0.3 uA while vcm is low, 30 to 100 nA running} 470 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -270 0 0 {name=Mstart_keeper_lower l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -240 0 1 {name=l137 lab=start}
 C {lab_pin.sym} 380 -270 0 0 {name=l138 lab=vcm}
