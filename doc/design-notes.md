@@ -356,3 +356,43 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   that length let a fourth conversion finish, at 10% again because the bench's two-bit count of
   run-ups wrapped, and the first CI run failed the row on the count; the bench now judges the first
   three valid conversions and checks that their currents rise.
+
+## bias: vcm at the crossings and the DC start (release 0.4)
+- vcm sat 97.0 mV from 1.5 V at ss, -40 C, 3.0 V with the passives at bcs, and 92.9 mV below it
+  at ff, 85 C, 3.6 V with them at wcs (operating points of the bias alone, schematic, scratch deck).
+  Centring alone could not help, as the two crossings sat on either side. vcm multiplies one Vgs, so
+  the Vth spread of sg13_hv_nmos alone moves it by about +-80 mV from ss to ff. The multiplier pair
+  and the Vgs device also ran in moderate inversion, so vcm followed rppd's corner by about 23 mV
+  either way, and the crossings pair ss with bcs and ff with wcs.
+- Mdiode, Mwide and the sinks are now four times wider and Mvgs eight times, all in weak inversion.
+  Rdegeneration is 116 kohm for the same 0.5 uA, Rptat is 590 kohm and k is 1.76. That gives about
+  +0.3 mV/K at tt (-16.2, +10.8 and +19.9 mV from 1.5 V at -40, 27 and 85 C), which centres the slow
+  cold corners against the fast hot ones. ota_loop (tt, ss_cold, ff_hot, bias schematic, OTA
+  extracted) reads 10.8, 44.0 and 38.0 mV. `make crossings` reads 66.1 mV at ss_cold_passives_bcs,
+  66.3 at ff_hot_passives_wcs, 52.1 at ss_cold_3v6 and 46.9 at ff_hot_3v0. Over 30 mismatch samples
+  at ss_cold, vcm_dev_mv spans 30.7 to 64.8 mV (sigma 8.5 mV, worst sample 3).
+- This trades the corners that pair slow with hot. The loop bench with --at temp=85 at ss_cold
+  (3.0 V, wcs) reads +77.1 mV, and +64.6 to +96.4 mV over 30 mismatch samples. At ff_hot with
+  temp=-40 it reads -78.1 mV, and -57.7 to -90.8 mV over the 19 samples that ran before we stopped
+  that run. The former bias read +64.2 and -57.8 mV there (bias alone, scratch). A 1.5 V made from one
+  Vgs spends about 80 mV of the 100 mV on the Vth spread alone, which leaves about 20 mV for
+  temperature, passives and mismatch.
+- The device area of the bias rose from 5,024 to 8,143 um2 (felsic_ion/area.py), mostly in the four
+  sinks and Mwide.
+- The start keeper was off (gate on avdd), so the bias started only from avdd's slew through Ckick
+  or from leakage. bench startup_dc releases it from its zero-current state with avdd steady and gmin
+  at 1e-15 (`make startup-dc`, runs/startup_dc.txt). The former bias never started at ss_cold
+  (vcm 0.5 uV after 100 ms) and started from leakage after 15.2 ms at tt and 122 us at ff_hot. On 1 ms
+  and 100 ms ramps it did start at all three corners, at gmin 1e-15 too, through 5 pA of ramp
+  coupling at ss_cold and leakage at ff_hot. So slow ramps alone do not show a DC start path.
+- The keepers are now two pMOS of 0.3u/50u in series with their gates on vcm. They pass 0.3 uA while
+  vcm is low and 30 to 100 nA in operation (62 nA at tt), which Mstart_clear (1x Mdiode, 0.5 uA)
+  sinks with start below 7 mV (scratch operating points). startup_dc now starts in 0.96 to 1.18 us
+  at the three corners, and startup_slow settles before the end of either ramp (0 us, about 4.5 CPU
+  seconds a corner for both ramps). startup settles in 5.6, 5.8 and 5.0 us at tt, ss_cold and ff_hot.
+  The fault tests/faults/bias_keeper_off.patch (gates back on avdd) fails bias_start_dc at every
+  corner.
+- The wider multiplier holds bias_p as avdd falls, so vcm sags further in a supply dip. At ss_cold
+  ready fell at 61.01 us, with avdd already at 1.5 V, against 60.74 us before. Its second rise was
+  then the crossing as it followed avdd down, and dip_ready_us read -5.97 us. The bench now takes
+  ready's first rise after 62 us (28.3 us after the dip, as before).
