@@ -388,8 +388,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - The keepers are now two pMOS of 0.3u/50u in series with their gates on vcm. They pass 0.3 uA while
   vcm is low and 30 to 100 nA in operation (62 nA at tt), which Mstart_clear (1x Mdiode, 0.5 uA)
   sinks with start below 7 mV (scratch operating points). startup_dc now starts in 0.96 to 1.18 us
-  at the three corners, and startup_slow settles before the end of either ramp (0 us, about 4.5 CPU
-  seconds a corner for both ramps). startup settles in 5.6, 5.8 and 5.0 us at tt, ss_cold and ff_hot.
+  at the three corners, and startup_slow settles before the end of either ramp (0 us, 3.2 to 3.4 CPU
+  seconds a corner for both ramps, model loading included). startup settles in 5.6, 5.8 and 5.0 us at tt, ss_cold and ff_hot.
   The fault tests/faults/bias_keeper_off.patch (gates back on avdd) fails bias_start_dc at every
   corner.
 - The wider multiplier holds bias_p as avdd falls, so vcm sags further in a supply dip. At ss_cold
