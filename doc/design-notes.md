@@ -389,10 +389,11 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   vcm is low and 30 to 100 nA in operation (62 nA at tt), which Mstart_clear (1x Mdiode, 0.5 uA)
   sinks with start below 7 mV (scratch operating points). startup_dc now starts in 0.96 to 1.18 us
   at the three corners, and startup_slow settles before the end of either ramp (0 us, 3.2 to 3.4 CPU
-  seconds a corner for both ramps, model loading included). startup settles in 5.6, 5.8 and 5.0 us at tt, ss_cold and ff_hot.
-  The fault tests/faults/bias_keeper_off.patch (gates back on avdd) fails bias_start_dc at every
+  seconds a corner for both ramps, model loading included). startup settles in 5.6, 5.8 and 5.0 us
+  at tt, ss_cold and ff_hot. The fault tests/faults/bias_keeper_off.patch (gates back on avdd) fails bias_start_dc at every
   corner.
-- The wider multiplier holds bias_p as avdd falls, so vcm sags further in a supply dip. At ss_cold
-  ready fell at 61.01 us, with avdd already at 1.5 V, against 60.74 us before. Its second rise was
+- vcm now sags further in the dip's 1 us fall (1.44 V against 1.52 V at 61 us, startup bench at
+  ss_cold), so the supply detector, whose pMOS has its gate on vcm, trips later: ready fell at
+  61.01 us, with avdd already at 1.5 V, against 60.74 us before. Its second rise was
   then the crossing as it followed avdd down, and dip_ready_us read -5.97 us. The bench now takes
   ready's first rise after 62 us (28.3 us after the dip, as before).
