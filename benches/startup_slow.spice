@@ -38,6 +38,8 @@ repeat 2
   let error_vcm = abs(v(vcm)/vcm_final - 1)
   let error_ib = abs(i(vsense)/ib_final - 1)
   let error_worst = (error_vcm + error_ib + abs(error_vcm - error_ib))/2
+* 1 s, past either run, stands for outputs that never settled: a failed measure keeps its old value
+  let last_out = 1
   meas tran last_out when error_worst=0.01 cross=last from=1u to=$&window
 * time past the ramp's end; zero when the outputs were within 1% before it
   let late = (last_out - ramp)*1e6
