@@ -6,12 +6,14 @@
 #   pMOS    bias mirror | latch left | preamp well (on tail) | latch right | NAND latch, inverter
 #   channel one horizontal Metal2 track a net, and avss shields; pMOS reach it by Metal3, nMOS by
 #           Metal1; M7 and M8 take their gates from a local line just under the pMOS row
-#   nMOS    reset switches, latch and loads symmetric about the preamp's axis | NAND latch
+#   nMOS    reset switches, latch, preamp switches and loads symmetric about the preamp's axis |
+#           NAND latch, done inverters
 #   bottom  avss rail (Metal1) over a P-tap strip, within 3 um of every nMOS (LU.b)
 # Preamp input pair: M4 (inp) and M5 (inn), 8u/1u each, drawn as two 4u/1u units apiece in the
 # order A B B A (common centroid, one orientation), with a 4u/1u dummy at each end, all in an
 # N-well of their own on tail (bulk on common source). Units in parallel merge in LVS.
-# Latch, reset switches and preamp loads are mirrored about the same axis; M6 (clk, 4u/1u) is drawn
+# Latch, reset switches, preamp loads and the two preamp switches (M39 on done_p, M40 on done_n,
+# each from preamp_p to preamp_n) are mirrored about the same axis; M6 (clk, 4u/1u) is drawn
 # as two 2u/1u halves, one on each side, so that latch_tail reaches M7 and M8 alike.
 
 drc off
@@ -40,10 +42,10 @@ set yCh0   4.3          ;# lowest channel track
 # avss shields (sh1 to sh3), so that both halves see the same neighbours: extraction with the pairs on
 # plain neighbouring tracks put 2.6 fF from clk on preamp_n against 0.45 fF on preamp_p, which
 # decided a 1 mV input the wrong way.
-set nets {out state_n_stack state_stack state_n state reset_n set_n ib latch_tail
+set nets {done_p done_n out state_n_stack state_stack state_n state reset_n set_n ib latch_tail
           sh1 stack_p decide_p clk decide_n stack_n sh2 inp preamp_p tail preamp_n inn sh3}
 set shields {sh1 sh2 sh3}
-set pairs {{inp inn} {preamp_p preamp_n} {stack_p stack_n} {decide_p decide_n}}
+set pairs {{inp inn} {preamp_p preamp_n} {stack_p stack_n} {decide_p decide_n} {done_p done_n}}
 set i 0
 foreach n $nets {set track($n) [expr {$yCh0 + $i*$pitch}]; incr i}
 set yPB    [expr {$yCh0 + ($i-1)*$pitch + 1.5}]   ;# pMOS diffusion bottom
@@ -212,6 +214,8 @@ foreach d {
     {1.2 1 avdd reset_n state_n}
     {1.2 1 state_n state avdd}
     {2 1 avdd state_n out}
+    {0.5 1 avdd set_n done_p}
+    {0.5 1 avdd reset_n done_n}
 } {
     lassign $d w l a g b loc
     if {$loc eq ""} {set loc 0}
@@ -231,6 +235,7 @@ set left {
     {1 1 avss clk decide_p}
     {2 1 avss decide_n decide_p}
     {1 1 avss clk stack_p}
+    {0.5 1 preamp_n done_p preamp_p}
     {0.3 5 avss preamp_p preamp_p}
     {0.3 7 avss preamp_n preamp_p}
 }
@@ -245,6 +250,7 @@ foreach d $left {
 foreach d {
     {0.3 7 preamp_n preamp_p avss}
     {0.3 5 preamp_n preamp_n avss}
+    {0.5 1 preamp_n done_n preamp_p}
     {1 1 stack_n clk avss}
     {2 1 decide_n decide_p avss}
     {1 1 decide_n clk avss}
@@ -255,6 +261,8 @@ foreach d {
     {1.2 1 state_n reset_n state_n_stack}
     {1.2 1 state_n_stack state avss}
     {1 1 out state_n avss}
+    {0.3 1 done_p set_n avss}
+    {0.3 1 done_n reset_n avss}
 } {
     lassign $d w l a g b
     set x [expr {[mos n $x $w $l $a $g $b] + $gap}]

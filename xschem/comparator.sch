@@ -125,6 +125,41 @@ C {lab_pin.sym} 2770 370 0 1 {name=l77 lab=decide_n}
 C {lab_pin.sym} 2730 400 0 0 {name=l78 lab=clk}
 C {lab_pin.sym} 2770 430 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 2770 400 0 1 {name=l80 lab=avss}
+T {preamplifier reset after each decision} 1100 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1250 700 0 0 {name=M35 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 670 0 1 {name=l501 lab=avdd}
+C {lab_pin.sym} 1230 700 0 0 {name=l502 lab=set_n}
+C {lab_pin.sym} 1270 730 0 1 {name=l503 lab=done_p}
+C {lab_pin.sym} 1270 700 0 1 {name=l504 lab=avdd}
+T {done_p: the latch has decided high; small, only drives two gates} 1320 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 850 0 0 {name=M36 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 820 0 1 {name=l505 lab=done_p}
+C {lab_pin.sym} 1230 850 0 0 {name=l506 lab=set_n}
+C {lab_pin.sym} 1270 880 0 1 {name=l507 lab=avss}
+C {lab_pin.sym} 1270 850 0 1 {name=l508 lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 700 0 0 {name=M37 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 1 {name=l509 lab=avdd}
+C {lab_pin.sym} 1980 700 0 0 {name=l510 lab=reset_n}
+C {lab_pin.sym} 2020 730 0 1 {name=l511 lab=done_n}
+C {lab_pin.sym} 2020 700 0 1 {name=l512 lab=avdd}
+T {done_n: decided low; mirror of M35, M36} 2070 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 850 0 0 {name=M38 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 820 0 1 {name=l513 lab=done_n}
+C {lab_pin.sym} 1980 850 0 0 {name=l514 lab=reset_n}
+C {lab_pin.sym} 2020 880 0 1 {name=l515 lab=avss}
+C {lab_pin.sym} 2020 850 0 1 {name=l516 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 1000 0 0 {name=M39 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 970 0 1 {name=l517 lab=preamp_p}
+C {lab_pin.sym} 1230 1000 0 0 {name=l518 lab=done_p}
+C {lab_pin.sym} 1270 1030 0 1 {name=l519 lab=preamp_n}
+C {lab_pin.sym} 1270 1000 0 1 {name=l520 lab=avss}
+T {shorts the preamp outputs: 20 kohm against 1.4 Mohm differential} 1320 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=M40 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 1 {name=l521 lab=preamp_n}
+C {lab_pin.sym} 1980 1000 0 0 {name=l522 lab=done_n}
+C {lab_pin.sym} 2020 1030 0 1 {name=l523 lab=preamp_p}
+C {lab_pin.sym} 2020 1000 0 1 {name=l524 lab=avss}
+T {the same switch for the other decision; one is on after every decision} 2070 990 0 0 0.2 0.2 {}
 T {NAND latch} 3850 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -200 0 0 {name=M17 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -230 0 1 {name=l81 lab=avdd}
@@ -199,6 +234,7 @@ C {lab_pin.sym} 4020 520 0 1 {name=l133 lab=out}
 C {lab_pin.sym} 3980 550 0 0 {name=l134 lab=state_n}
 C {lab_pin.sym} 4020 580 0 1 {name=l135 lab=avss}
 C {lab_pin.sym} 4020 550 0 1 {name=l136 lab=avss}
+T {preamp outputs shorted from each decision to the next clock's rising edge, and held shorted while the clock rests low, so every decision starts from the same preamp state 125 ns before its sampling edge} -2100 610 0 0 0.2 0.2 {}
 T {junction areas from w and ng (as, ad, ps, pd left unset)} -2100 650 0 0 0.2 0.2 {}
 T {nMOS bulks on avss} -2100 690 0 0 0.2 0.2 {}
 T {L=1u, not the shortest, on every hv device that switches across 3.3 V: at 0.4 to 0.5u the lateral field drives the kit's impact-ionisation current, and ngspice's transient stalls} -840 720 0 0 0.2 0.2 {}
