@@ -1,9 +1,11 @@
 felsic-ion cmp_memory: the comparator's trip point after twenty decisions high and after twenty low
 * The comparator with its level_down, biased by the bias block as in the core (vcm on inn, ib_cmp
-* on ib). Phase high: 20 decisions at inp = vcm + 1 mV, then inp ramps down to vcm - 1 mV over 50
-* decisions (0.04 mV a decision), as vint meets the trip point from above; phase low: 20 decisions
-* at vcm - 1 mV, then a ramp up to vcm + 1 mV. Each trip point is the offset midway between the
-* decision where cmp flips and the one before it (+/- 0.02 mV); memory_mv is their difference.
+* on ib). Phase high: 20 decisions at inp = vcm + 1 mV, then inp ramps down to vcm - 1 mV over 100
+* decisions (0.02 mV a decision), as vint meets the trip point from above; phase low: 20 decisions
+* at vcm - 1 mV, then a ramp up to vcm + 1 mV. benches/cmp_memory_post.py takes each trip point
+* midway between the offsets of the decision where cmp flips and the one before it; the two ramps
+* are sampled on the same offsets, so a comparator without memory reads memory_mv = 0, and one with
+* memory reads it to within a step.
 .include $ROOT/build/level_down.spice
 .include $ROOT/build/bias.spice
 
@@ -21,11 +23,13 @@ xld_ready avdd dvdd 0 ready_hv ready level_down
 xw_ready ready 0 cparasitic c=10f
 xw_vcm vcm 0 cparasitic c=60f
 
-* INPUT inp = vcm + offset, its ramps starting 75 ns after a sampling edge, clear of the clock edges. inp follows vcm through a 20 ns lag, so that vcm's settling and drift
+* INPUT inp = vcm + offset. inp follows vcm through a 20 ns lag, so that vcm's settling and drift
 * over many clocks reach both inputs, as they reach vint through the integrator's loop, while a
-* kick at the sampling edge reaches inn alone.
-.param t0=10u per=250n nh=20 nr=50 vd=1m vh=1m
-.param ta={t0+(nh-0.7)*per} tb={ta+nr*per} tc={tb+nh*per} tend={tc+nr*per}
+* kick at the sampling edge reaches inn alone. The ramp down starts 0.7 of a period before a
+* sampling edge and the ramp up 0.3 (clear of the clock edges), which puts the offsets of both
+* ramps' decisions on one grid.
+.param t0=10u per=250n nh=20 nr=100 vd=1m vh=1m
+.param ta={t0+(nh-0.7)*per} tb={ta+nr*per} tc={tb+(nh+0.4)*per} tend={tc+nr*per}
 .csparam t0={t0} tstop={tend+per}
 evcm_copy vcm_copy 0 vcm 0 1
 rlag vcm_copy vcm_lag 20k
@@ -51,13 +55,15 @@ xw_cmpd cmp 0 cparasitic c=10f
 cbuf cmp_buf 0 5f
 
 .control
-save v(cmp) v(clk_hv) v(inp_src) v(vcm_lag) v(vcm)
+save v(cmp) v(clk_hv) v(inp_src) v(vcm_lag) v(vcm) v(xcmp.preamp_p) v(xcmp.preamp_n)
 tran 1n $&tstop 0 1n
 meas tran vcm_v avg v(vcm) from=$&t0 to=$&tstop
-* the record for benches/cmp_memory_post.py: time, clock, offset as applied, cmp on a 1 ns grid
-linearize v(cmp) v(clk_hv) v(inp_src) v(vcm_lag)
+* the record for benches/cmp_memory_post.py on a 1 ns grid: time, clock, offset as applied, cmp,
+* vcm and the preamplifier's output
+linearize v(cmp) v(clk_hv) v(inp_src) v(vcm_lag) v(vcm) v(xcmp.preamp_p) v(xcmp.preamp_n)
 let offset = v(inp_src) - v(vcm_lag)
+let preamp = v(xcmp.preamp_p) - v(xcmp.preamp_n)
 set wr_singlescale
-wrdata cmp_memory.txt v(clk_hv) offset v(cmp)
+wrdata cmp_memory.txt v(clk_hv) offset v(cmp) v(vcm) preamp
 .endc
 .end

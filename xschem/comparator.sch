@@ -131,35 +131,37 @@ C {lab_pin.sym} 1270 670 0 1 {name=l501 lab=avdd}
 C {lab_pin.sym} 1230 700 0 0 {name=l502 lab=set_n}
 C {lab_pin.sym} 1270 730 0 1 {name=l503 lab=done_p}
 C {lab_pin.sym} 1270 700 0 1 {name=l504 lab=avdd}
-T {done_p: the latch has decided high; small, only drives two gates} 1320 690 0 0 0.2 0.2 {}
+T {done_p = not set_n: high once a decision high has set the NAND latch; 0.5u, drives one gate} 1320 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1250 850 0 0 {name=M36 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 820 0 1 {name=l505 lab=done_p}
 C {lab_pin.sym} 1230 850 0 0 {name=l506 lab=set_n}
 C {lab_pin.sym} 1270 880 0 1 {name=l507 lab=avss}
 C {lab_pin.sym} 1270 850 0 1 {name=l508 lab=avss}
+T {0.3u: narrowest; done_p falls when the clock's rise resets the latch} 1320 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 700 0 0 {name=M37 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 670 0 1 {name=l509 lab=avdd}
 C {lab_pin.sym} 1980 700 0 0 {name=l510 lab=reset_n}
 C {lab_pin.sym} 2020 730 0 1 {name=l511 lab=done_n}
 C {lab_pin.sym} 2020 700 0 1 {name=l512 lab=avdd}
-T {done_n: decided low; mirror of M35, M36} 2070 690 0 0 0.2 0.2 {}
+T {done_n = not reset_n, for a decision low; mirror of M35, M36} 2070 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 850 0 0 {name=M38 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 820 0 1 {name=l513 lab=done_n}
 C {lab_pin.sym} 1980 850 0 0 {name=l514 lab=reset_n}
 C {lab_pin.sym} 2020 880 0 1 {name=l515 lab=avss}
 C {lab_pin.sym} 2020 850 0 1 {name=l516 lab=avss}
+T {mirror of M36} 2070 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1250 1000 0 0 {name=M39 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 970 0 1 {name=l517 lab=preamp_p}
 C {lab_pin.sym} 1230 1000 0 0 {name=l518 lab=done_p}
 C {lab_pin.sym} 1270 1030 0 1 {name=l519 lab=preamp_n}
 C {lab_pin.sym} 1270 1000 0 1 {name=l520 lab=avss}
-T {shorts the preamp outputs: 20 kohm against 1.4 Mohm differential} 1320 990 0 0 0.2 0.2 {}
+T {shorts preamp_p to preamp_n after a decision high; 0.5u/1u: on-resistance far below the preamp output resistance, little drain capacitance} 1320 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=M40 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 1 {name=l521 lab=preamp_n}
 C {lab_pin.sym} 1980 1000 0 0 {name=l522 lab=done_n}
 C {lab_pin.sym} 2020 1030 0 1 {name=l523 lab=preamp_p}
 C {lab_pin.sym} 2020 1000 0 1 {name=l524 lab=avss}
-T {the same switch for the other decision; one is on after every decision} 2070 990 0 0 0.2 0.2 {}
+T {the same for a decision low, so one switch is on after every decision} 2070 990 0 0 0.2 0.2 {}
 T {NAND latch} 3850 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -200 0 0 {name=M17 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -230 0 1 {name=l81 lab=avdd}
