@@ -44,8 +44,10 @@ vclk clk_hv 0 pwl(0 0 1u {vdd} {t0} {vdd} {t0+tf} 0 {t0+per/2} 0 {t0+per/2+tr} {
 + {t0+2*per} {vdd} {t0+2*per+tf} 0 {t0+5*per/2} 0 {t0+5*per/2+tr} {vdd})
 xw_clk clk_hv 0 cparasitic c=30f
 
-* DEVICE: comparator and its level_down, as in the core
-xcmp avdd 0 inp vcm clk_hv cmp_hv ib_cmp comparator
+* DEVICE: comparator and its level_down, as in the core; the comparator's own supply through a sense
+* source (its bias diode included)
+vsense_cmp avdd avdd_cmp 0
+xcmp avdd_cmp 0 inp vcm clk_hv cmp_hv ib_cmp comparator
 xw_cmp cmp_hv 0 cparasitic c=15f
 xld_cmp avdd dvdd 0 cmp_hv cmp level_down
 
@@ -61,5 +63,8 @@ cbuf cmp_buf 0 5f
 .meas tran t_edge_dn when v(clk_hv)='vdd/2' fall=1 td={t0+2*per-10n}
 .meas tran t_cmp_dn when v(cmp)='dvdd/2' fall=1 td={t0+2*per-10n}
 .meas tran vcm_v find v(vcm) at={t0}
+* the comparator's supply current, mean over the three clocks
+.meas tran idd_cmp avg i(vsense_cmp) from={t0} to={t0+3*per}
+.meas tran idd_cmp_ua param='idd_cmp*1e6'
 .meas tran cmp_decision_ns param='max(t_cmp_up-t_edge_up, t_cmp_dn-t_edge_dn)*1e9'
 .end

@@ -45,7 +45,7 @@ set yCh0   4.3          ;# lowest channel track
 set nets {done_p done_n out state_n_stack state_stack state_n state reset_n set_n ib latch_tail
           sh1 stack_p decide_p clk decide_n stack_n sh2 inp preamp_p tail preamp_n inn sh3}
 set shields {sh1 sh2 sh3}
-set pairs {{inp inn} {preamp_p preamp_n} {stack_p stack_n} {decide_p decide_n} {done_p done_n}}
+set pairs {{inp inn} {preamp_p preamp_n} {stack_p stack_n} {decide_p decide_n}}
 set i 0
 foreach n $nets {set track($n) [expr {$yCh0 + $i*$pitch}]; incr i}
 set yPB    [expr {$yCh0 + ($i-1)*$pitch + 1.5}]   ;# pMOS diffusion bottom

@@ -356,3 +356,61 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   that length let a fourth conversion finish, at 10% again because the bench's two-bit count of
   run-ups wrapped, and the first CI run failed the row on the count; the bench now judges the first
   three valid conversions and checks that their currents rise.
+
+## Release 0.4: the comparator's preamplifier reset, memory bench and bias-fed benches
+
+- Looking for the comparator's memory (design review X3) with decks of the comparator alone (not
+  kept; inputs through 100 ohm, ideal 0.75 uA, 20 decisions at +1 mV or -1 mV, then a ramp of
+  0.033 mV a decision through the trip point): the comparator of commit 16d05d6 tripped at the same
+  offset after twenty decisions high as after twenty low, within one ramp step, on its schematic at
+  tt (0.00 mV) and on its extraction at tt (-0.27 mV), ss_cold (-0.27 mV) and ff_hot (-0.27 and
+  -0.30 mV); through 10 kohm at tt, -0.30 mV both ways. Twenty decisions at +1 mV and then -1 mV set
+  65 ns before the sampling edge read low at tt (100 ohm) and at ss_cold (10 kohm), on the
+  extraction: the preamplifier's output covered 78% and 88% of its swing in those 65 ns. The latch
+  is reset every clock, and the only state the comparator keeps from one clock to the next is the
+  preamplifier's output, which settles with a time constant of 30 to 45 ns: a decision carries a few
+  per cent of the input of the clock before, and no trace of the decisions before that. The failing
+  case of the release-0.3 block run is not reproduced by this netlist.
+- The preamplifier's outputs are now shorted after every decision (M39, M40 across preamp_p and
+  preamp_n, gated by done_p = not set_n and done_n = not reset_n, M35 to M38) until the next rising
+  clock edge, and stay shorted while the clock rests low between decisions. Each decision starts from
+  the same preamplifier state 125 ns before its sampling edge, whatever came before. A switch closed
+  during the clock's reset phase instead would open at the sampling edge itself and leave the latch a
+  preamplifier output that starts from zero while it decides. Gating the two switches straight from
+  decide_p and decide_n (no inverters) shorted the preamplifier while the latch was still
+  regenerating: at +1 mV the schematic read 1, 0, 0, 1, 0, 0 at ss_cold (memory bench), so the
+  switches wait for set_n or reset_n, whose inverters trip near 2 V.
+- The switches' gate lines first ran two and three tracks below latch_tail, which floats in the
+  reset phase: the falling done line pulled it, and latch_tail at the sampling edge read 1.977 V
+  after a decision high and 1.946 V after a decision low (extraction, ss_cold, the step deck above).
+  With done_p and done_n at the bottom of the channel it reads 1.990 and 1.987 V. They first ran the
+  same length, as the pairs do (6.84 uA at tt, below); each now runs from its inverter to its switch.
+- Memory figure, benches/cmp_memory.spice with benches/cmp_memory_post.py, row cmp_memory of
+  signoff/comparator.toml (signoff run, extracted, vcm and bias from the bias block): 0.020, 0.000
+  and 0.000 mV at tt, ss_cold and ff_hot (trip points -0.144 and -0.124, -0.024, -0.204 mV), within
+  the ramp's step of 0.02 mV. The comparator of commit 16d05d6 on the same bench (signoff sim of its
+  own layout): 0.000, 0.020 and 0.000 mV. The row holds both; it does not tell them apart.
+- The same bench prints the preamplifier's gain at the sampling edge, 13.44, 10.22 and 15.38
+  (16d05d6: 14.15, 10.50, 16.29; the loss is the settling from the short), and the largest step of
+  vcm within 50 ns of a sampling edge, 0.21, 0.90 and 0.24 mV (16d05d6: 0.19, 0.90, 0.23), with vcm
+  on its 4 pF and without the OTA's and the dump buffer's input gates. At ss_cold the gain is 2% and
+  the kickback 10% from their limits.
+- What differs between the run-up decision and the run-down ones is the slope of vint. A deck of
+  fast ramps (not kept: inp rising at 3.9 mV a clock, as vint in a run-down, 24 ramps staggered by
+  0.16 mV, extraction, tt) put the trip point between +0.34 and +0.50 mV for both comparators,
+  against -0.12 to -0.14 mV (new) and -0.24 mV (16d05d6) on the slow ramps: the preamplifier's lag
+  on the run-down slope, 0.5 to 0.7 mV, which the reset does not change. A run-up decision on a
+  flat vint compares against the slow-ramp trip point.
+- The comparator's benches now take vcm and ib_cmp from the bias block (build/bias.spice, its other
+  outputs into their blocks' diode-connected pMOS). vcm settles slowly after the 1 us supply ramp:
+  1.5015 V at the first sampling edge at 10 us against a mean of 1.5090 V from 10 to 70 us (tt), so
+  inp follows vcm through a 20 ns lag and the offsets are taken against it.
+- Supply current of the comparator biased by the bias block, clocked in every one of cmp_decision's
+  three clocks (extracted): 6.76, 5.31 and 8.47 uA at tt, ss_cold and ff_hot, against 6.26, 4.85
+  and 7.90 uA for commit 16d05d6 (signoff sim cmp_decision). The static part is three times ib_cmp,
+  which the bias block sets to 1.05 uA at tt (cmp_decision with a sense source on ib, comparator
+  schematic) where the bench fed 0.75 uA before; the
+  rest is the switching of the latch and its wires at 4 MHz, of which the inverters and done lines
+  add 0.46 to 0.57 uA. Clocked in every clock, the comparator meets the plan's 6 uA at ss_cold only,
+  before and after this change; the clock gating keeps it at rest outside the run-down and the last
+  run-up clocks.
