@@ -409,8 +409,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   three clocks (extracted): 6.76, 5.31 and 8.47 uA at tt, ss_cold and ff_hot, against 6.26, 4.85
   and 7.90 uA for commit 16d05d6 (signoff sim cmp_decision). The static part is three times ib_cmp,
   which the bias block sets to 1.05 uA at tt (cmp_decision with a sense source on ib, comparator
-  schematic) where the bench fed 0.75 uA before; the
-  rest is the switching of the latch and its wires at 4 MHz, of which the inverters and done lines
-  add 0.46 to 0.57 uA. Clocked in every clock, the comparator meets the plan's 6 uA at ss_cold only,
-  before and after this change; the clock gating keeps it at rest outside the run-down and the last
-  run-up clocks.
+  schematic) where the bench fed 0.75 uA before; the rest is the switching of the latch and its
+  wires at 4 MHz, of which the inverters and done lines add 0.46 to 0.57 uA. Clocked in every
+  clock, the comparator meets the plan's 6 uA at ss_cold only, before and after this change; the
+  clock gating keeps it at rest outside the run-down and the last run-up clocks.
