@@ -413,3 +413,9 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   wires at 4 MHz, of which the inverters and done lines add 0.46 to 0.57 uA. Clocked in every
   clock, the comparator meets the plan's 6 uA at ss_cold only, before and after this change; the
   clock gating keeps it at rest outside the run-down and the last run-up clocks.
+- The channel with the comparator extracted (nominal, tt; the comparator of 16d05d6 from its own
+  layout beside it): signoff sim zero read zero_code 0 and a pedestal of 0.310 LSB (0.312), 169 CPU
+  seconds; signoff sim model gave the comparator block run an offset of -0.129 mV and a delay of
+  11.2 ns (10.4), and the model minus the transistors read +0.05, +0.09 and +0.15 LSB at 10%, 50%
+  and 90% (+0.04, +0.08, +0.08), 631 CPU seconds. The noise bench (tt, ss_cold, ff_hot) puts the
+  comparator's sampled noise at 125, 123 and 129 uV rms.
