@@ -19,8 +19,8 @@ i10 s10_g 0 20n
 bgate gate_src 0 v=v(s10_g)
 rgate gate_src gate 10k
 
-* ends once the third valid pulse has come at every corner
-.tran 20n 125u 0 20n uic
+* ends once the third valid pulse has come at every corner (122.3 us at ss_cold, the latest)
+.tran 20n 130u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)

@@ -37,7 +37,9 @@ aselect_out [count1] [select_v] select_dac
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(s90_g) - v(s10_g))
 rgate gate_src gate 10k
 
-.tran 20n 180u 0 20n uic
+* ends once the third valid pulse has come at every corner and temperature (about 179 us at ss_cold,
+* -40 C, the latest)
+.tran 20n 186u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)

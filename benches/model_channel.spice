@@ -40,8 +40,8 @@ aselect_out [count1 count3] [select_v select90_v] select_dac
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(s50_g) - v(s10_g)) + v(select90_v)*(v(s90_g) - v(s50_g))
 rgate gate_src gate 10k
 
-* ends once the third valid pulse has come at every corner (210 us at tt, about 226 us at ss_cold)
-.tran 20n 232u 0 20n uic
+* ends once the third valid pulse has come at every corner (about 228 us at ss_cold, the latest)
+.tran 20n 238u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)

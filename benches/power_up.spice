@@ -5,7 +5,7 @@ felsic-ion power_up: avdd 50 us after dvdd and rst_n, then a 5 us avdd dip to 1.
 
 * SUPPLIES
 * dvdd and the sensor's supply come up over 2 us and rst_n is released at 3 us, while avdd stays at
-* zero until 50 us. The dip starts 10 us after the first valid code of the late start (about 140 us at tt).
+* zero until 50 us. The dip starts 10 us after the first valid code of the late start (145.1 us at tt).
 .param dip_start=151u
 vdvdd dvdd 0 pwl(0 0 2u {dvdd})
 vsens sens 0 pwl(0 0 2u {vdd})

@@ -37,9 +37,9 @@ aselect_out [select] [select_v] select_dac
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(sens) - v(s10_g))
 rgate gate_src gate 10k
 
-* ends once the run-up after the judged conversion has begun at every corner (98 us at tt, 106.5 us at
-* ss_cold): its held level closes the judged conversion's pedestal
-.tran 20n 110u 0 20n uic
+* ends once the run-up after the judged conversion has begun at every corner (108.7 us at ss_cold, the
+* latest, nominal): its held level closes the judged conversion's pedestal
+.tran 20n 116u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)
