@@ -4,14 +4,15 @@ its post on the finished run's table.
     python3 benches/channel_bench.py zero|convert|idd|power_up|zero_long
 
 A command bench of signoff: $SIGNOFF_HEADER and $SIGNOFF_NETLIST go in front of each deck, and each
-run works in $SIGNOFF_DIR. The convert bench runs two decks, at 10% and at 90% of full scale, each
-with its own priming, in folders of their own.
+run works in $SIGNOFF_DIR. The convert bench runs two decks side by side, at 10% and at 90% of full
+scale, each with its own priming, in folders of their own.
 """
 
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,22 +35,21 @@ _ECHOED = re.compile(r"(?m)^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$")
 
 
 def run_deck(template, folder, post, header, cells):
-    """Run one deck up the ladder and print its ladder figures and its post's (or its echoed) figures."""
+    """Run one deck up the ladder; the text of its ladder figures and its post's (or its echoed) figures."""
     name = Path(template).stem
     log, tries = ladder.run_channel(folder, name, deck(bench_deck(template), header, cells))
-    print(ladder.report(tries))
+    printed = ladder.report(tries) + "\n"
     if post is None:
         figures = _ECHOED.findall(log)
         if not figures:
             raise BenchError(f"{folder / name}.log prints no figure")
-        print("\n".join(f"{key} = {value}" for key, value in figures))
-        return
+        return printed + "".join(f"{key} = {value}\n" for key, value in figures)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     done = subprocess.run([sys.executable, *post], cwd=ROOT, env=environment, capture_output=True, text=True)
     (folder / "post.log").write_text(done.stdout + done.stderr)
-    print(done.stdout, end="")
     if done.returncode != 0:
         raise BenchError(f"{' '.join(post)} exited with {done.returncode}: {done.stderr.strip()}")
+    return printed + done.stdout
 
 
 def sample_header(path, corner):
@@ -70,10 +70,16 @@ def main(argv):
     # make zero-long runs its deck on the zero bench's worst mismatch sample at the corner
     if argv[1] == "zero_long" and os.environ.get("FELSIC_SAMPLE_HEADER"):
         header = sample_header(os.environ["FELSIC_SAMPLE_HEADER"], os.environ["SIGNOFF_CORNER"])
+    # The decks of one bench are independent runs, so they run side by side: the convert bench's two
+    # decks then take the time of the longer, which shortens the sign-off's last minutes.
+    decks = BENCHES[argv[1]]
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        done = [pool.submit(run_deck, template, (folder / place).resolve(), post, header, cells)
+                for template, place, post in decks]
     failures = []
-    for template, place, post in BENCHES[argv[1]]:
+    for one in done:
         try:
-            run_deck(template, (folder / place).resolve(), post, header, cells)
+            print(one.result(), end="")
         except BenchError as error:
             failures.append(str(error))
     if failures:

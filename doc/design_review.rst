@@ -2,10 +2,11 @@ Design review of felsic-ion
 ===========================
 
 Every finding of the reviews of the plan (R1 to R10), of the second reading of the plan (S1 to S3),
-of release 0.1 (V1 to V8) and of the changed plan (W1 to W6), with its severity, the fix in the
-design or the reason for none, and the test or run that shows it, or the row of signoff/pending
-that says it is not shown yet. Severity: serious findings break a row or the sign-off; minor ones
-do not. Figures are from the runs named in the README's results table and in doc/design-notes.md.
+of release 0.1 (V1 to V8), of the changed plan (W1 to W6), of release 0.3 (X1 to X8) and of the plan
+of releases 0.4 and 0.5 (Y1 to Y4), with its severity, the fix in the design or the reason for none,
+and the test or run that shows it. Severity: serious findings break a row or the sign-off; minor
+ones do not. Figures are from the runs named in the README's results table and in
+doc/design-notes.md.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +158,73 @@ do not. Figures are from the runs named in the README's results table and in doc
      - minor
      - mismatch of I0 held to 3.0% and the sink's systematic error to 0.3%
      - trim_range rows reference_mismatch (30 samples a corner, 27 C) and reference_sink_systematic
+   * - X1
+     - serious
+     - every whole-channel deck runs up a ladder of largest steps (felsic_ion/ladder.py,
+       benches/channel_bench.py): a run that ngspice stops with 'Timestep too small' runs again
+       from t = 0 at 10 ns, then 5 ns; only the stop decides, and each run prints DECK_reruns
+     - @X1@
+   * - X2
+     - serious
+     - the trim tool reads 32 integer codes with valid and ovr at each tester current and takes the
+       gain from their means; the model writes such records from its pins
+     - tests/test_trim.py (a 12% low Iref trimmed within half a step from integer codes; swapped,
+       short, garbled and ovr records refused; a fractional column ignored); inl bench, row
+       trim_model_gain; gain and drift benches take their code from the tool on the model's records
+   * - X3
+     - serious
+     - the comparator shorts its preamplifier outputs from each decision to the next rising clock
+       edge (xschem/comparator.sch, M35 to M40); cmp_en from runup_count 59, so the run-up decision
+       follows two others as a run-down decision does
+     - @X3@
+   * - X4
+     - minor
+     - the datasheet states when the first valid comes after a hold and what over-range gives; cmp's
+       input delay is 0.82 of the period in flow/constraint.sdc
+     - the controller's bench (logic_bench): with a zero input after a hold the first valid came
+       after 1 conversion at +7.5 mV of comparator offset and after 5 at -7.5 mV; four conversions
+       at 260 nA gave one valid pulse, with ovr; the flow closes with cmp at 0.82 of the period
+   * - X5
+     - minor
+     - the bias's multiplier and its Vgs device in weak inversion and vcm centred between the
+       slow-cold and fast-hot corners; the comparator's benches take vcm and their bias current
+       from the bias block
+     - `make crossings` (doc/crossings.md): 66.1 mV at the slow-cold crossing with the passives at
+       bcs, 66.3 mV at the fast-hot one with wcs; row ota_loop_bias_mismatch (30 samples at
+       ss_cold); cmp_decision and cmp_memory biased by the bias block
+   * - X6
+     - minor
+     - two long pMOS in series with their gates on vcm form a weak DC start path, which the
+       start-up's clear device overrides once the multiplier runs
+     - rows bias_startup_1ms, bias_startup_100ms and bias_start_dc (released from its zero-current
+       state with avdd steady and gmin at 1e-15) at every corner; `make startup-dc`
+       (runs/startup_dc.txt): the release 0.3 bias did not start at ss_cold; planted fault
+       tests/faults/bias_keeper_off.patch
+   * - X7
+     - serious
+     - `make test` builds the model first; the model's tests match their messages
+     - .ci/run on a clean clone with an empty HOME
+   * - X8
+     - minor
+     - comments, open items, records and documents rewritten to what the runs did; records written
+       whole by their make targets; the unused plot of an older circuit removed
+     - runs/zero_long.txt and runs/seeds_zero.txt (written by `make zero-long` and `make seeds`);
+       this table and the README from the CI run they name
+   * - Y1
+     - serious
+     - release 0.5: after a time-out the reference stays on sum until cmp trips
+     - not built yet (release 0.5)
+   * - Y2
+     - serious
+     - release 0.5: the scan rows judge the fractional code against 64·Iin/Iref and each code against
+       its own fractional code
+     - not built yet (release 0.5)
+   * - Y3
+     - serious
+     - the convert bench runs a 10% deck and a 90% deck, each with its own priming; the CPU table
+       counts reruns
+     - @Y3@
+   * - Y4
+     - minor
+     - release 0.5: the pedestal shares in every run-up of either input
+     - not built yet (release 0.5)

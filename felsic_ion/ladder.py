@@ -14,8 +14,8 @@ Each deck's tries are recorded in ladder.txt in its folder, one line a try:
 which python3 -m felsic_ion.stops tallies over a sign-off run.
 """
 
+import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 from typing import NamedTuple
@@ -34,9 +34,10 @@ _FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulati
 class Stopped(BenchError):
     """A run that ngspice ended with 'Timestep too small'."""
 
-    def __init__(self, message, when):
+    def __init__(self, message, when, cpu=0.0):
         super().__init__(message)
         self.when = when
+        self.cpu = cpu
 
 
 class Try(NamedTuple):
@@ -61,27 +62,29 @@ def with_step(text, step):
     return _TRAN.sub(lambda card: f".tran {value} {card[2]} {card[3]} {value}{card[5]}", text)
 
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def _process(command, folder, log, errors):
+    """(exit code, CPU seconds) of one process; the CPU is that process's own, so that decks run
+    side by side each count theirs."""
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=errors)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def run_once(folder, name, text):
     """Run one deck; (its log, CPU seconds). Stopped for a stop, BenchError for any other failure."""
     deck = folder / f"{name}.sp"
     deck.write_text(expanded(text) + "\n.end\n")
-    before = _cpu()
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as errors:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=errors)
-    cpu = _cpu() - before
+        code, cpu = _process(["ngspice", "-b", deck.name], folder, log, errors)
     text = (folder / f"{name}.log").read_text(errors="replace")
     notes = (folder / f"{name}.err").read_text(errors="replace")
     stop = _STOP.search(text) or _STOP.search(notes)
     if stop:
         when = float(stop.group(1)) if stop.group(1) else None
-        raise Stopped(f"ngspice stopped {folder / name}.sp: {stop.group(0).strip()}", when)
-    if done.returncode != 0 or (failed := _FAILED.search(text) or _FAILED.search(notes)):
-        reason = failed.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise Stopped(f"ngspice stopped {folder / name}.sp: {stop.group(0).strip()}", when, cpu)
+    if code != 0 or (failed := _FAILED.search(text) or _FAILED.search(notes)):
+        reason = failed.group(0).strip() if code == 0 else f"exit code {code}"
         raise BenchError(f"ngspice failed in {folder / name}.sp: {reason}")
     return text, cpu
 
@@ -95,11 +98,10 @@ def run_channel(folder, name, text, steps=STEPS, runner=None):
     tries = []
     for index, step in enumerate(steps):
         deck_name = name if index == 0 else f"{name}_step{step * 1e9:g}n"
-        before = _cpu()
         try:
             log, cpu = runner(folder, deck_name, with_step(text, step))
         except Stopped as stop:
-            tries.append(Try(name, step, False, _cpu() - before, stop.when))
+            tries.append(Try(name, step, False, stop.cpu, stop.when))
             _record(folder, tries)
             continue
         tries.append(Try(name, step, True, cpu, None))

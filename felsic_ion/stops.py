@@ -53,6 +53,18 @@ def describe(tries):
     return f"stopped at every step, {where} ({seconds} CPU s)"
 
 
+def summary(decks):
+    """One bench's decks in a line: the first tries that finished, the stops, the reruns, the total."""
+    finished = [tries[0].cpu for tries in decks if tries[0].finished]
+    stops = sum(not one.finished for tries in decks for one in tries)
+    reruns = [one.cpu for tries in decks for one in tries[1:]]
+    total = sum(one.cpu for tries in decks for one in tries)
+    first = (f"{len(finished)} of {len(decks)} decks finished on the first try in "
+             f"{min(finished):.0f} to {max(finished):.0f} CPU s") if finished else f"none of {len(decks)} decks finished on the first try"
+    rerun = f"{len(reruns)} reruns ({', '.join(f'{one:.0f}' for one in reruns)} CPU s)" if reruns else "no reruns"
+    return f"{first}, {stops} stops, {rerun}, {total:.0f} CPU s in all"
+
+
 def tally(folder, benches):
     """[(bench, run, deck, [Try])] for every deck of every run of the benches, in name order."""
     found = []
@@ -93,9 +105,7 @@ def main(argv=None):
     print(f"# {len(found)} channel decks: {first} finished on the first try, "
           f"{len(found) - first - lost} after reruns, {lost} stopped at every step")
     for bench in argv[1:]:
-        seconds = [tries[0].cpu for name, *_, tries in found if name == bench]
-        reruns = sum(len(tries) - 1 for name, *_, tries in found if name == bench)
-        print(f"# {bench}: first tries {min(seconds):.0f} to {max(seconds):.0f} CPU s, {reruns} reruns")
+        print(f"# {bench}: {summary([tries for name, *_, tries in found if name == bench])}")
 
 if __name__ == "__main__":
     main()

@@ -1,3 +1,5 @@
+import sys
+
 import pytest
 from felsic_ion import ladder
 from felsic_ion.ladder import Stopped, read_record, run_channel, with_step
@@ -29,7 +31,7 @@ class Runner:
         if step in self.broken:
             raise BenchError("ngspice failed: no such command")
         if step in self.stops:
-            raise Stopped("Timestep too small", 7.95e-6)
+            raise Stopped("Timestep too small", 7.95e-6, 3.5)
         return f"log at {step:g} ns", 12.5
 
 
@@ -43,6 +45,7 @@ def test_a_stopped_run_reruns_from_the_start_with_the_step_halved(tmp_path):
     assert "zero_step_ns = 10" in ladder.report(tries)
     recorded = read_record(tmp_path / "ladder.txt")
     assert [(one.step, one.finished, one.stop) for one in recorded] == [(20e-9, False, 7.95e-6), (10e-9, True, None)]
+    assert [one.cpu for one in recorded] == [3.5, 12.5]
 
 
 def test_the_first_finished_run_is_the_result_and_no_more_run(tmp_path):
@@ -83,13 +86,21 @@ def test_a_garbled_record_is_refused(tmp_path, text):
 
 
 def test_a_real_stop_message_is_read_with_its_time(tmp_path, monkeypatch):
-    def fake_ngspice(command, cwd, stdout, stderr):
-        stdout.write("doAnalyses: TRAN:  Timestep too small; time = 9.72178e-05, timestep = 2.5e-20\n")
-
-        class Done:
-            returncode = 1
-        return Done()
-    monkeypatch.setattr(ladder.subprocess, "run", fake_ngspice)
+    def fake_ngspice(command, folder, log, errors):
+        log.write("doAnalyses: TRAN:  Timestep too small; time = 9.72178e-05, timestep = 2.5e-20\n")
+        return 1, 42.0
+    monkeypatch.setattr(ladder, "_process", fake_ngspice)
     with pytest.raises(Stopped) as stop:
         ladder.run_once(tmp_path, "zero", DECK)
     assert stop.value.when == pytest.approx(97.2178e-6)
+    assert stop.value.cpu == 42.0
+
+
+def test_the_cpu_of_a_run_is_its_own_process_alone(tmp_path):
+    (tmp_path / "busy.py").write_text("import time\nend = time.process_time() + 0.4\n"
+                                      "while time.process_time() < end:\n    pass\n")
+    with open(tmp_path / "log", "w") as log, open(tmp_path / "err", "w") as errors:
+        code, cpu = ladder._process([sys.executable, "busy.py"], tmp_path, log, errors)
+        idle, rest = ladder._process([sys.executable, "-c", "pass"], tmp_path, log, errors)
+    assert code == 0 and 0.4 <= cpu < 2.0
+    assert idle == 0 and rest < 0.4

@@ -29,7 +29,8 @@ def test_a_deck_that_stopped_at_every_step_is_counted_as_lost(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "stopped at every step, at 246.45 us, at 120.00 us, at 80.00 us (300, 400, 500 CPU s)" in out
     assert "# 2 channel decks: 1 finished on the first try, 0 after reruns, 1 stopped at every step" in out
-    assert "# power_up: first tries 300 to 310 CPU s, 2 reruns" in out
+    assert ("# power_up: 1 of 2 decks finished on the first try in 310 to 310 CPU s, 3 stops, "
+            "2 reruns (400, 500 CPU s), 1510 CPU s in all") in out
 
 
 @pytest.mark.parametrize("case", ["no_record", "one_deck_missing", "garbled", "not_a_channel_bench", "no_runs"])
