@@ -106,16 +106,32 @@ in reset for 80 clocks. A conversion then takes a precharge clock and a gap cloc
 clocks, and one run-down clock for each LSB, 320 at most. A full-scale conversion takes 64 + 256 + 2
 clocks, 80.5 µs. The first conversion after a hold primes the integrator and gives no valid pulse.
 Each later conversion ends with one valid pulse, with code[7:0] and ovr held until the next. The
-comparator is clocked only in the last run-up clock and in the run-down clocks.
+comparator is clocked only in the last three run-up clocks and in the run-down clocks, and its
+preamplifier's outputs are shorted from each decision to the next clock's rising edge, so that every
+decision starts from the same state.
+
+The first valid pulse after a hold comes at the end of the conversion that follows the first
+run-down ended by a comparator trip. With a zero input, vint starts at the reset level, and with a
+negative comparator offset that lies above the trip point, so only the pedestal walks it down, with
+no run-down. Below about 1.6 nA and with the comparator's offset at 3σ (7.5 mV), 4 to 7
+conversions can pass before the priming one. The controller's bench (logic/controller_tb.sv, model
+with a pedestal of 0.38 LSB) gave the first valid after 1 conversion at +7.5 mV of offset and after
+5 at -7.5 mV.
+
+Above about 250 nA the run-down times out at 320 clocks and leaves vint below the trip point. The
+first such conversion gives one valid pulse with code 255 and ovr set, and no valid pulse follows
+until a run-down ends on a trip again; the conversion after that trip is valid. In the controller's
+bench four conversions at 260 nA gave one valid pulse, with ovr, and at 100 nA valid returned at the
+second conversion.
 
 Guaranteed figures
 ------------------
 
-Guaranteed figures over process, supply and temperature, from the sign-off run of commit 57d86e5
+Guaranteed figures over process, supply and temperature, from the sign-off run of commit @COMMIT@
 (clean-clone CI run). Corners: tt at 3.3 V, 1.2 V and 27 °C; ss_cold at 3.0 V, 1.08 V and -40 °C
 with the passives at their worst case; ff_hot at 3.6 V, 1.32 V and 85 °C with the passives at their
-best case. Rows marked open are not yet guaranteed: a run of theirs stopped in ngspice (see the
-README), and the figure shown is from the runs that finished.
+best case. Every channel run of that sign-off finished, three of them on a rerun with a 10 ns
+largest step (README).
 
 .. list-table::
    :header-rows: 1
@@ -127,43 +143,55 @@ README), and the figure shown is from the runs that finished.
      - source
    * - code error, mean of two conversions minus 64·Iin/Iref, 10% and 90% of full scale
      - ±1.5 LSB
-     - +0.13, +0.53 / +0.42, +0.33 / +0.39, -0.07
+     - +0.13, +0.02 / +0.42, +0.35 / +0.39, -0.07
      - extracted
-   * - gain error after the trim tool's code at 27 °C (open)
+   * - gain error after the trim tool's code at 27 °C
      - ±1.5%
-     - -0.31 / +0.03 / run stopped
+     - -0.33 / +0.02 / +0.37
      - extracted
    * - gain drift from the 27 °C trim, at -40 °C and 85 °C
      - ±4%
-     - -0.98, +1.08 / -0.99, +1.09 / -0.97, +1.08
+     - -0.99, +1.07 / -0.99, +1.09 / -0.99, +1.06
      - extracted
-   * - zero-input code after a zero-input conversion, 10 mismatch samples a corner (open)
+   * - zero-input code after a zero-input conversion, 10 mismatch samples a corner
      - ≤ 2 LSB
-     - 0 in all 29 runs that finished
+     - 0 in all 30 runs
      - extracted
-   * - charge of a zero-input conversion (pedestal), 10 mismatch samples a corner (open)
+   * - charge of a zero-input conversion (pedestal), 10 mismatch samples a corner
      - 0.1 to 0.5 LSB
-     - 0.26 to 0.37 / 0.27 to 0.41 / 0.30 to 0.40
+     - 0.25 to 0.42 over the 30 runs
      - extracted
    * - analog supply current, mean over a conversion at 50%, sensor current excluded
      - ≤ 60 µA
-     - 30.8 µA (tt only)
+     - 31.4 µA (tt only)
      - extracted
    * - integrator loop phase margin
      - ≥ 60°
-     - 90.3 / 92.2 / 87.3
+     - 90.4 / 91.9 / 87.5
      - extracted
    * - reference loop phase margin
      - ≥ 45°
-     - 68.9 / 70.0 / 67.0
+     - 68.8 / 70.0 / 66.9
      - schematic
    * - bias settled to 1% after a 10 µs supply ramp
      - ≤ 20 µs
-     - 4.4 / 11.6 / 0.7
+     - 5.6 / 5.8 / 5.0
      - schematic
+   * - bias settled within 20 µs of the end of a 1 ms and of a 100 ms supply ramp
+     - ≤ 20 µs
+     - 0 / 0 / 0 (settled before the ramp's end)
+     - schematic
+   * - bias started from zero current with the supply steady, gmin 1e-15
+     - ≤ 20 µs
+     - 1.05 / 1.18 / 0.96
+     - schematic
+   * - vcm from 1.5 V at the integrator's operating points; 30 mismatch samples at ss_cold
+     - ≤ 100 mV
+     - 10.8 / 44.0 / 38.0; 30.7 to 64.8
+     - extracted
    * - model against transistors, fractional codes at 10%, 50% and 90%
      - ±1 LSB
-     - +0.04 to +0.07 / +0.08 to +0.15 / +0.06 to +0.10
+     - +0.02 to +0.12 / +0.08 to +0.15 / +0.08 to +0.17
      - model and extracted
    * - INL after trim (stretch)
      - ±0.5 LSB
@@ -171,11 +199,15 @@ README), and the figure shown is from the runs that finished.
      - model
    * - input-referred noise, an estimate from .noise (stretch)
      - ≤ 0.3 LSB rms
-     - 0.077 / 0.077 / 0.076
+     - 0.072 / 0.072 / 0.073
      - extracted
-   * - comparator decision for 1 mV, with its level_down
+   * - comparator decision for 1 mV, with its level_down, biased by the bias block
      - ≤ 80 ns
-     - 10.5 / 11.8 / 10.3
+     - 11.5 / 12.7 / 10.7
+     - extracted
+   * - comparator trip point after 20 decisions high minus after 20 decisions low
+     - ≤ 0.2 mV
+     - 0.000 / 0.020 / 0.000
      - extracted
    * - OTA open-loop DC gain
      - ≥ 80 dB
@@ -189,17 +221,17 @@ README), and the figure shown is from the runs that finished.
      - ≤ 1.1%
      - 0.97 / 0.89 / 1.07
      - schematic
-   * - first valid code after a late avdd and after an avdd dip (open)
+   * - first valid code after a late avdd and after an avdd dip
      - ±1.5 LSB
-     - run stopped (tt only)
+     - +0.64, +0.63 (tt only)
      - extracted
    * - controller: routing violations; setup and hold slack, slow and fast Liberty, 5% derates
      - 0; ≥ 0 ns
-     - 0; 148.8 ns; 0.10 ns
+     - 0; 43.8 ns; 0.10 ns
      - routed controller
 
 The INL row reads the model, which holds no nonlinearity beyond the block runs' parameters, so it
-reads zero. The channel in transistors agrees with the model within 0.15 LSB at 10%, 50% and 90% of
+reads zero. The channel in transistors agrees with the model within 0.18 LSB at 10%, 50% and 90% of
 full scale at every corner, which bounds its nonlinearity at those three points only.
 
 Area
@@ -215,19 +247,19 @@ Area
      - 8,381 µm²
      - drawn (layout/integrator_ota.tcl)
    * - comparator
-     - 1,836 µm²
+     - 2,121 µm²
      - drawn (layout/comparator.tcl)
-   * - controller, 234 cells
+   * - controller, 235 cells
      - 4,162 µm² of cells, a 17,588 µm² block at 40% utilisation
      - routed by the stock OpenROAD flow (flow bench)
    * - Cint, 3.2 pF
      - 2,130 µm²
      - drawn size in the core netlist
    * - bias, dump buffer, reference, steering, five level_ups, two level_downs, dvdd detector
-     - about 61,600 µm²
+     - about 71,000 µm²
      - estimate: device areas times 3 (felsic_ion/area.py)
    * - whole macro
-     - about 91,000 µm² (0.09 mm²)
+     - about 101,000 µm² (0.10 mm²)
      - sum of the above, with the controller's block
 
 The reference dominates, with its 80 to 100 µm long mirror devices that set the trim's matching.
@@ -235,8 +267,8 @@ The reference dominates, with its 80 to 100 µm long mirror devices that set the
 Power
 -----
 
-The analog supply draws 30.8 µA at tt, 3.3 V and 27 °C, mean over a conversion at 50% of full scale
-with the sensor current excluded (idd bench, extracted OTA and comparator, sign-off run of 57d86e5):
+The analog supply draws 31.4 µA at tt, 3.3 V and 27 °C, mean over a conversion at 50% of full scale
+with the sensor current excluded (idd bench, extracted OTA and comparator, sign-off run of @COMMIT@):
 about 100 µW. The logic supply's current is not measured; the routed controller has 234 cells
 clocked at 4 MHz, and the comparator is clocked only in the clocks whose decision is read.
 
@@ -244,21 +276,25 @@ Trim procedure
 --------------
 
 The reference is trimmed once at 27 °C with the trim tool, ``python3 -m felsic_ion.trim LOW.csv
-HIGH.csv``. Set trim code 31, the highest reference, so that the high tester current stays in range
-at either end of the ±15% span. Convert 32 times at each of two tester currents, 10% and 90% of full
-scale (20 and 180 nA), and record each conversion's fractional code, code and ovr in the record
-format of felsic_ion/trim.py, one file for each current. The tool averages each record, takes the
-gain at code 31 from the difference, and writes the code whose gain lies nearest 64/50 nA through
-the reference's law Iref(code) = Iref(31)(88 + code)/119. It refuses records taken at another code,
-records with ovr set, swapped, garbled or short records, and a gain outside the trim range, each with
-a message and a non-zero exit. The residual gain error is at most half a trim step, below 0.55% of
-50 nA. In verification the tool trims each corner's model at 27 °C, and the channel in transistors
-converts with that code (gain and drift benches).
+HIGH.csv``, from what the pins give. Set trim code 31, the highest reference, so that the high
+tester current stays in range at either end of the ±15% span. At each of two tester currents, 10%
+and 90% of full scale (20 and 180 nA), let one conversion pass and then record the pins at each of
+the next 32 valid pulses: code[7:0], valid and ovr, one file for each current in the record format
+of felsic_ion/trim.py. Convert continuously, because the residue carries from one conversion to the
+next, so the mean of 32 codes is 64·Iin/Iref plus the pedestal within 1/32 LSB. The tool takes the
+gain at code 31 from the two mean codes, within about 0.04%, and writes the code whose gain lies
+nearest 64/50 nA through the reference's law Iref(code) = Iref(31)(88 + code)/119. It refuses, each
+with a message and a non-zero exit, a row without valid or with ovr set, a code outside 0 to 255,
+codes more than 2 apart at one current, short, swapped or garbled records, records taken at another
+code, and a gain outside the trim range. A fractional column, if present, is ignored. The residual
+gain error is at most half a trim step plus 0.04%. In verification the tool trims each corner's
+model at 27 °C from the model's integer-code records, and the channel in transistors converts with
+that code (gain and drift benches).
 
 Curves
 ------
 
-The curves are generated by benches/plot_datasheet.py from the sign-off run of commit 57d86e5, and
+The curves are generated by benches/plot_datasheet.py from the sign-off run of commit @COMMIT@, and
 the layouts by layout/png.py.
 
 .. image:: img/transfer_inl.png
@@ -269,7 +305,7 @@ scale, and its INL against the end-point line (numerical residue only).
 .. image:: img/gain_corners.png
 
 Gain error at 27 °C and drift at -40 °C and 85 °C, each with the trim tool's code from that
-corner's model (extracted OTA and comparator). The gain run at ff_hot stopped and has no point.
+corner's model (extracted OTA and comparator).
 
 .. image:: img/trim_codes.png
 

@@ -31,10 +31,9 @@ doc/design-notes.md.
      - serious
      - designed pedestal: 1.95 fF cap_cmim precharged to avdd and shared onto sum in run-up; reset
        switch closed while idle; valid only after a run-down ended by a trip
-     - zero bench, row zero_pedestal (10 mismatch samples at tt); `make zero-long`
-       (runs/zero_long_tt.txt): after fifty zero-input conversions vint's held level ended 0.05 LSB
-       from where it began, and the conversion at 10% read +0.64 LSB (tt, extracted OTA and
-       comparator)
+     - zero bench, row zero_pedestal (10 mismatch samples a corner); `make zero-long`
+       (runs/zero_long.txt): thirty zero-input conversions at each corner on the zero bench's
+       sample with the largest pedestal there (see X3)
    * - R4
      - serious
      - bias drives ready through a level_down; the controller holds reset for 80 clocks after ready
@@ -87,9 +86,9 @@ doc/design-notes.md.
      - serious
      - comparator clock gated by cmp_en through the kit's sg13g2_lgcp_1 at transistor level in the
        core; cmp_en from a rising-edge flop decoded two clocks ahead from state and dn
-     - convert bench codes at tt (+0.13, +0.53 LSB, CI run of d653635); CPU in the README; the
-       controller's bench checks a gated pulse in the last run-up clock and every run-down clock
-       and none elsewhere (logic_bench)
+     - convert bench codes at every corner; CPU in the README; the controller's bench checks a
+       gated pulse in the last three run-up clocks (X3) and every run-down clock and none elsewhere
+       (logic_bench)
    * - V2
      - serious
      - one dvdd-present detector (xschem/dvdd_detect.sch) with one pull-down in each level_up
@@ -106,11 +105,9 @@ doc/design-notes.md.
      - serious
      - gating, the shared detector, loads on every controller input and output, and a bench clock
        with a real source impedance
-     - not shown: 3 of 47 channel runs stopped in the clean-clone CI run of 57d86e5
-       (runs/zero_stops_attempt1.txt to attempt7.txt); attempt 4 traced
-       the NaN to Newton's iterates in the kit's clock gate on a 2 ns step across a clock edge, and
-       attempt 6 showed that a 5 ps first step onto the edge does not stop it in two of three runs; the
-       rows whose runs can stop are in signoff/pending ('unmet:') with that evidence
+     - runs/zero_stops_attempt1.txt to attempt7.txt traced the stops to a NaN in Newton's
+       iterates in the kit's clock gate, from which every shorter retry starts; no change to the
+       circuit or the tolerances ended them, so they are handled by the ladder of largest steps (X1)
    * - V5
      - serious
      - trim span of +-15% of I0; rows of the project's own replace the step against the current it
@@ -130,7 +127,9 @@ doc/design-notes.md.
      - minor
      - none in the circuit yet: the figure is measured first
      - convert bench prints vcm_kickback_mv, the largest step of vcm at a decision edge in the 90%
-       run-downs (0.63 / 0.28 / 0.89 mV at tt / ss_cold / ff_hot, OTA and comparator extracted)
+       run-downs: 0.71 / 0.49 / 1.58 mV at tt / ss_cold / ff_hot in the CI run of @COMMIT@ (0.63 /
+       0.28 / 0.89 mV in release 0.3); open: the rise at ff_hot, above the comparator's 1 mV budget,
+       came with release 0.4's comparator and bias and is not analysed (signoff/pending, vcm_kickback)
    * - W1
      - serious
      - cmp_en decoded two clocks ahead (see V1)
@@ -148,8 +147,7 @@ doc/design-notes.md.
      - decks end at their last judged conversion; fewer devices a time point (shared detector,
        gating; no replica reference or kit buffers on the bench); trapezoidal integration, a third
        fewer Newton iterations (runs/tolerance_trap.txt)
-     - README's CPU table from the clean-clone CI run of d653635: every run within 12 minutes (the
-       slowest 676 s), .ci/run in 29 minutes
+     - README's CPU table from the CI run it names (see Y3)
    * - W5
      - minor
      - as V8
@@ -163,7 +161,8 @@ doc/design-notes.md.
      - every whole-channel deck runs up a ladder of largest steps (felsic_ion/ladder.py,
        benches/channel_bench.py): a run that ngspice stops with 'Timestep too small' runs again
        from t = 0 at 10 ns, then 5 ns; only the stop decides, and each run prints DECK_reruns
-     - @X1@
+     - CI run of @COMMIT@: every one of the 50 channel decks finished, @LADDER@; `make seeds`
+       (runs/seeds_zero.txt): @SEEDS@
    * - X2
      - serious
      - the trim tool reads 32 integer codes with valid and ovr at each tester current and takes the
@@ -176,7 +175,12 @@ doc/design-notes.md.
      - the comparator shorts its preamplifier outputs from each decision to the next rising clock
        edge (xschem/comparator.sch, M35 to M40); cmp_en from runup_count 59, so the run-up decision
        follows two others as a run-down decision does
-     - @X3@
+     - row cmp_memory of signoff/comparator.toml: 0.000 / 0.020 / 0.000 mV at tt / ss_cold /
+       ff_hot (extracted); the release 0.3 comparator read the same on that bench, which found no
+       decision memory. The controller's bench requires the two pulses before the run-up decision.
+       Not met: `make zero-long` (runs/zero_long.txt) read a highest zero-input code of 2 at every
+       corner, against the plan's 1: the trip point on the run-down's slope lies 0.5 to 0.7 mV above
+       the one on a flat vint, which neither change moves (signoff/pending, zero_long_code_max)
    * - X4
      - minor
      - the datasheet states when the first valid comes after a hold and what over-range gives; cmp's
@@ -223,7 +227,9 @@ doc/design-notes.md.
      - serious
      - the convert bench runs a 10% deck and a 90% deck, each with its own priming; the CPU table
        counts reruns
-     - @Y3@
+     - .ci/run in @MINUTES@ minutes on 8 cores with its reruns (README's CPU table); not met: the 6
+       CPU minutes a channel deck on its first try, as the 90% deck of the convert bench and the gain,
+       drift and model channel decks take 370 to 506 s (signoff/pending, cpu_first_try_deck)
    * - Y4
      - minor
      - release 0.5: the pedestal shares in every run-up of either input

@@ -255,7 +255,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   gear (runs/zero_stops_attempt5.txt). The sign-off and the crossings now run with method=trap. With
   it the shifters bench's highest output while dvdd is absent reads about 2 mV at the crossings, where
   gear read a few uV: trap's lack of damping on a node held by a pull-down, far below the 0.3 V row.
-- make zero-long (R3, runs/zero_long_tt.txt, tt, nominal, gear, both drawn blocks extracted). After
+- make zero-long (R3, tt, nominal, gear, both drawn blocks extracted; that record, runs/zero_long_tt.txt, is replaced by release 0.4's runs/zero_long.txt). After
   the priming conversion and fifty zero-input conversions, the conversion at 10% read 26 against an
   ideal 25.36 (+0.64 LSB for a single code), the zero-input codes were 0 to 2 (mean 0.32, the pedestal
   of about 0.3 LSB a conversion coming out as a count now and then), vint's held level stayed within
@@ -401,6 +401,43 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   points against 45 for a clock at rest, almost all within a few nanoseconds of the two clock edges,
   and each time point costs about 9 ms of device evaluation. The largest step hardly matters: the
   10 ns rerun at ss_cold took about what a 20 ns first try takes.
+- The first runs of the convert bench's 90% deck counted its run-ups with one toggle flop, which
+  moved the sensor back to 10% after the second run-up, so the second judged conversion was at 10%
+  and the post refused the pair. A second flop and an OR hold the sensor at 90% from the first
+  run-up's end to the deck's end.
+- With this release's bias, ready comes about 2 us later at ss_cold, and the channel decks that end
+  shortly after their last judged event lost their margin: the zero bench's next run-up began at
+  108.7 us against a 110 us end, the convert bench's third valid pulse at 10% came at 122.3 us
+  against 125 us (ss_cold, nominal). The zero, convert, gain and model decks now end 5 to 8 us later.
+- In the CI run of 41b0a53, the first with the ladder, 3 of 50 channel decks stopped once and
+  finished at 10 ns: zero tt samples 3 and 9 (42.20 and 7.95 us) and the gain run at ff_hot
+  (50.83 us). The same zero runs stopped in the same places in `make zero-long`'s zero bench, as a
+  stop belongs to one step history. That run's .ci/run took 42 minutes: signoff starts the runs in
+  the order of the rows, so the convert bench's two decks, run one after the other, and the
+  power-up run came last. The convert bench now runs its decks side by side, each deck's CPU taken
+  from its own process (wait4).
+- The channel decks of that run took 227 CPU minutes (zero 95, drift 40, convert 33, gain 26, model
+  22, power_up 6.5, idd 4.5, from the ladder records); the block runs of the command benches and the
+  other benches come on top. A release 0.3 zero run took 132 to 162 s, one now 170 to 216 s: the
+  comparator's preamplifier switches add about 7% (zero bench at tt, nominal), and the deck ends
+  5 us later. On a machine of 2 cores the sign-off alone would take about two hours.
+- The convert bench's largest step of vcm at a decision edge in the 90% run-downs rose at ff_hot from
+  0.89 mV (release 0.3) to 1.58 mV, above the comparator's 1 mV budget, with 0.71 and 0.49 mV at tt
+  and ss_cold. The comparator's own bench, whose vcm has no OTA or dump-buffer input gates, reads
+  0.45 mV there. No row judges the figure and its cause (the comparator's new switches or the
+  bias's weak-inversion multiplier, which drives vcm) is not analysed yet.
+- `make zero-long` (runs/zero_long.txt; thirty zero-input conversions at each corner on the zero
+  bench's sample with the largest pedestal there, 0.38 to 0.42 LSB; OTA and comparator extracted)
+  read a highest zero-input code of 2 at every corner, with mean codes of 0.37 to 0.43, as the
+  release 0.3 run at tt did, so the preamplifier short and cmp_en from clock 59 did not end it. The
+  cause is the comparator's lag on a ramp: its preamplifier follows vint with a time constant of 30
+  to 45 ns, and vint rises 3.9 mV a clock in run-down, so the trip point there lies 0.5 to 0.7 mV
+  (0.13 to 0.18 LSB) above the trip point on a flat vint. A zero-input run-up ends up to one pedestal
+  below the flat trip point; the first run-down decision, half a clock later, sees vint 0.5 LSB
+  higher, and reads 'below' again when the run-up ended more than 0.32 to 0.37 LSB below, so the
+  samples with the largest pedestals take two clocks now and then. Either a designed pedestal of
+  about 0.2 LSB or a preamplifier with a time constant under 15 ns would keep every such code at 0 or
+  1; neither was tried in this release.
 
 ## bias: vcm at the crossings and the DC start (release 0.4)
 - vcm sat 97.0 mV from 1.5 V at ss, -40 C, 3.0 V with the passives at bcs, and 92.9 mV below it
