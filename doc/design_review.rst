@@ -127,7 +127,7 @@ doc/design-notes.md.
      - minor
      - none in the circuit yet: the figure is measured first
      - convert bench prints vcm_kickback_mv, the largest step of vcm at a decision edge in the 90%
-       run-downs: 0.71 / 0.49 / 1.58 mV at tt / ss_cold / ff_hot in the CI run of @COMMIT@ (0.63 /
+       run-downs: 0.71 / 0.49 / 1.58 mV at tt / ss_cold / ff_hot in the CI run of 55032cf (0.63 /
        0.28 / 0.89 mV in release 0.3); open: the rise at ff_hot, above the comparator's 1 mV budget,
        came with release 0.4's comparator and bias and is not analysed (signoff/pending, vcm_kickback)
    * - W1
@@ -161,8 +161,8 @@ doc/design-notes.md.
      - every whole-channel deck runs up a ladder of largest steps (felsic_ion/ladder.py,
        benches/channel_bench.py): a run that ngspice stops with 'Timestep too small' runs again
        from t = 0 at 10 ns, then 5 ns; only the stop decides, and each run prints DECK_reruns
-     - CI run of @COMMIT@: every one of the 50 channel decks finished, @LADDER@; `make seeds`
-       (runs/seeds_zero.txt): @SEEDS@
+     - CI run of 55032cf: every one of the 50 channel decks finished, 47 of them on the first try and 3 at 10 ns after one stop (zero tt samples 3 and 9 at 42.20 and 7.95 us, the gain run at ff_hot at 50.83 us), none at every step; `make seeds`
+       (runs/seeds_zero.txt): all 60 runs finished, 3 of them at 10 ns after one stop
    * - X2
      - serious
      - the trim tool reads 32 integer codes with valid and ovr at each tester current and takes the
@@ -227,9 +227,9 @@ doc/design-notes.md.
      - serious
      - the convert bench runs a 10% deck and a 90% deck, each with its own priming; the CPU table
        counts reruns
-     - .ci/run in @MINUTES@ minutes on 8 cores with its reruns (README's CPU table); not met: the 6
+     - .ci/run in 44 minutes on 8 cores with its reruns (README's CPU table); not met: the 6
        CPU minutes a channel deck on its first try, as the 90% deck of the convert bench and the gain,
-       drift and model channel decks take 370 to 506 s (signoff/pending, cpu_first_try_deck)
+       drift and model channel decks take 365 to 588 s (signoff/pending, cpu_first_try_deck)
    * - Y4
      - minor
      - release 0.5: the pedestal shares in every run-up of either input

@@ -26,44 +26,49 @@ The analog blocks run from a 3.0 to 3.6 V supply on sg13_hv devices, the control
                                                       clk rst_n run ─► code[7:0] valid ovr
 ```
 
-The comparator is clocked only in the clocks whose decision the controller reads: the last run-up
-clock and every run-down clock. The controller decodes cmp_en two clocks ahead from its state and dn,
-and the kit's latch-based clock gate sg13g2_lgcp_1 passes the clock to the comparator's level_up only
-then; between decisions the comparator holds its last one statically. One dvdd-present detector
-(xschem/dvdd_detect.sch) holds every level_up's output low while dvdd is absent.
+
+The comparator is clocked only in the clocks around the decisions that the controller reads: the
+last three run-up clocks and every run-down clock. The controller decodes cmp_en from its state and
+dn, and the kit's latch-based clock gate sg13g2_lgcp_1 passes the clock to the comparator's level_up
+only then; between decisions the comparator holds its last one statically, with its preamplifier's
+outputs shorted from each decision to the next clock's rising edge. The beta-multiplier bias has a
+weak DC start path beside its start-up. One dvdd-present detector (xschem/dvdd_detect.sch) holds
+every level_up's output low while dvdd is absent.
 
 ## Results
 
 Every figure below was read from `signoff run` of each configuration in a clean clone of commit
-57d86e5, run by ../shared/ci-clean-clone as CI runs it (.ci/run exited 0 in 1744 s, 29 minutes, on
-8 cores). In the channel benches the drawn OTA and comparator are simulated from their extraction
-(Magic, capacitance only) and every other block from its schematic (transistor-level netlists of the
-xschem leaves), with method=trap; signoff's tables label such a mixed netlist "schematic". Model
-figures come from the real-number model (model/felsic_ion_model.sv) with parameters from block runs
-at the same corner. The commits after 57d86e5 change only this README, doc/, signoff/pending and
-benches/plot_datasheet.py, which now reads the gain and drift figures from the benches' own lines.
-The datasheet (doc/datasheet.rst) gives the guaranteed figures from the same run. Clean-clone runs of
-4be5045 (1719 s) and d15ee18 (1685 s, after the command benches' settings moved into one helper)
-exited 0 with an identical values.csv and the same three stops.
+55032cf, run by ../shared/ci-clean-clone as CI runs it (.ci/run exited 0 in 2617 s, 44 minutes, on
+8 cores; comparator, felsic_ion and integrator_ota each SIGNOFF PASS). In
+the channel benches the drawn OTA and comparator are simulated from their extraction (Magic,
+capacitance only) and every other block from its schematic (transistor-level netlists of the xschem
+leaves), with method=trap; signoff's tables label such a mixed netlist "schematic". Model figures
+come from the real-number model (model/felsic_ion_model.sv) with parameters from block runs at the
+same corner. Every whole-channel deck runs up the ladder of largest steps (below), and every one of
+the 50 channel decks of that run finished. The datasheet (doc/datasheet.rst) gives the guaranteed
+figures from the same run.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| conversion: mean code of two conversions minus 64 Iin/Iref, at 10% and 90% | ±1.5 LSB | +0.13, +0.53 / +0.42, +0.33 / +0.39, -0.07 | tt / ss_cold / ff_hot | convert bench, extracted OTA and comparator |
-| gain error, fractional codes at 10% and 90%, trim code from the trim tool on the corner's model at 27 C | ±1.5% | -0.31 (code 15) / +0.03 (code 25); the run at ff_hot stopped, so no row figure | tt / ss_cold | gain bench, extracted OTA and comparator; open (unmet: runs stop) |
-| gain drift from the 27 C trim, -40 C and 85 C | ±4% | -0.98, +1.08 / -0.99, +1.09 / -0.97, +1.08 | tt / ss_cold / ff_hot | drift bench, extracted OTA and comparator |
-| model minus transistors, fractional codes at 10%, 50% and 90% | ±1 LSB | +0.04, +0.07, +0.07 / +0.08, +0.12, +0.15 / +0.06, +0.08, +0.10 | tt / ss_cold / ff_hot | model bench: model, and transistors with the OTA and comparator extracted |
-| zero code, zero input after zero input, 10 mismatch samples a corner | ≤ 2 LSB | 0 in the 29 runs that finished; tt sample 7 stopped | all three | zero bench, extracted OTA and comparator; open (unmet: runs stop) |
-| net charge of a zero-input conversion (own row, R3, S1), now at every corner | 0.1 to 0.5 LSB | 0.26 to 0.37 (9 of 10 samples; sample 7 stopped) / 0.27 to 0.41 / 0.30 to 0.40 | tt / ss_cold / ff_hot | zero bench, extracted OTA and comparator; open (unmet: runs stop) |
-| analog supply current, mean over a conversion at 50% | ≤ 60 uA | 30.8 uA | tt | idd bench, extracted OTA and comparator |
-| integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 90.3 / 92.2 / 87.3 | tt / ss_cold / ff_hot | ota_loop bench, extracted OTA and comparator |
-| vint from vcm, and vcm from 1.5 V, at the loop bench's operating points (own rows, R7, V6) | ≤ 50 mV, ≤ 100 mV | 0.09 to 3.85 mV; 9.6 to 54.4 mV | all three | ota_loop bench, extracted OTA and comparator |
-| reference loop phase margin | ≥ 45° | 68.9 / 70.0 / 67.0 | tt / ss_cold / ff_hot | ref_loop bench, schematic |
-| bias settled to 1% after a 10 us ramp | ≤ 20 us | 4.4 / 11.6 / 0.7 | tt / ss_cold / ff_hot | startup bench, schematic |
+| conversion: mean code of two conversions minus 64 Iin/Iref, at 10% and 90% | ±1.5 LSB | +0.13, +0.02 / +0.42, +0.35 / +0.39, -0.07 | tt / ss_cold / ff_hot | convert bench, extracted OTA and comparator |
+| gain error, fractional codes at 10% and 90%, trim code from the trim tool on the corner's model's integer codes at 27 C | ±1.5% | -0.33 (code 15) / +0.02 (code 25) / +0.37 (code 4) | tt / ss_cold / ff_hot | gain bench, extracted OTA and comparator |
+| gain drift from the 27 C trim, -40 C and 85 C | ±4% | -0.99, +1.07 / -0.99, +1.09 / -0.99, +1.06 | tt / ss_cold / ff_hot | drift bench, extracted OTA and comparator |
+| model minus transistors, fractional codes at 10%, 50% and 90% | ±1 LSB | +0.02, +0.07, +0.12 / +0.08, +0.13, +0.15 / +0.08, +0.12, +0.17 | tt / ss_cold / ff_hot | model bench: model, and transistors with the OTA and comparator extracted |
+| zero code, zero input after zero input, 10 mismatch samples a corner | ≤ 2 LSB | 0 in all 30 runs | all three | zero bench, extracted OTA and comparator |
+| net charge of a zero-input conversion (own row, R3, S1) | 0.1 to 0.5 LSB | 0.25 to 0.42 over the 30 runs | all three | zero bench, extracted OTA and comparator |
+| analog supply current, mean over a conversion at 50% | ≤ 60 uA | 31.4 uA | tt | idd bench, extracted OTA and comparator |
+| integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 90.4 / 91.9 / 87.5 | tt / ss_cold / ff_hot | ota_loop bench, extracted OTA and comparator |
+| vint from vcm, and vcm from 1.5 V, at the loop bench's operating points (own rows, R7, V6) | ≤ 50 mV, ≤ 100 mV | 1.9 to 3.9 mV; 10.8 / 44.0 / 38.0 mV | tt / ss_cold / ff_hot | ota_loop bench, extracted OTA and comparator |
+| vcm from 1.5 V at ss_cold, 30 mismatch samples (own row, X5) | ≤ 100 mV | 30.7 to 64.8 mV | ss_cold | ota_loop bench, extracted OTA and comparator |
+| reference loop phase margin | ≥ 45° | 68.8 / 70.0 / 66.9 | tt / ss_cold / ff_hot | ref_loop bench, schematic |
+| bias settled to 1% after a 10 us ramp | ≤ 20 us | 5.6 / 5.8 / 5.0 | tt / ss_cold / ff_hot | startup bench, schematic |
+| bias settled within 20 us of the end of a 1 ms and of a 100 ms ramp (own rows, X6) | ≤ 20 us | 0 (settled before the ramp's end) at every corner | all three | startup_slow bench, schematic |
+| bias started from its zero-current state with avdd steady and gmin at 1e-15 (own row, X6) | ≤ 20 us | 1.05 / 1.18 / 0.96 | tt / ss_cold / ff_hot | startup_dc bench, schematic |
 | controller's self-checking bench around the model; outputs unknown after reset (Icarus) | 0; 0 | 0; 0 | no corner | logic bench, model and RTL |
-| controller through the kit's stock OpenROAD flow: routing violations, setup and hold slack at slow and fast Liberty with 5% derates | 0; ≥ 0 ns; ≥ 0 ns | 0; 148.8 ns; 0.10 ns (rst_n removal, fast) | slow and fast Liberty | flow bench, routed controller (234 cells, 4,162 um2) |
+| controller through the kit's stock OpenROAD flow: routing violations, setup and hold slack at slow and fast Liberty with 5% derates | 0; ≥ 0 ns; ≥ 0 ns | 0; 43.8 ns (cmp to the dn flop, slow); 0.10 ns (rst_n removal, fast) | slow and fast Liberty | flow bench, routed controller (235 cells) |
 | INL after trim (stretch) | ±0.5 LSB | 0 (the model holds no nonlinearity) | all three | inl bench, model |
-| model's gain error with the trim tool's code from the model's own records (own row) | ±0.75% | -0.28 / -0.04 / +0.41 | tt / ss_cold / ff_hot | inl bench, model |
-| input-referred noise, an estimate from .noise (stretch) | ≤ 0.3 LSB rms | 0.076 to 0.077 | all three | noise bench, extracted OTA and comparator |
+| model's gain error with the trim tool's code from the model's own integer-code records (own row) | ±0.75% | -0.28 / -0.04 / +0.41 | tt / ss_cold / ff_hot | inl bench, model |
+| input-referred noise, an estimate from .noise (stretch) | ≤ 0.3 LSB rms | 0.072 to 0.073 | all three | noise bench, extracted OTA and comparator |
 | dump buffer loop phase margin (own row, R10) | ≥ 60° | 88.1 / 98.0 / 78.8 | tt / ss_cold / ff_hot | dump_loop bench, schematic |
 | shifted outputs with dvdd absent 50 us after avdd; clock and pre shifted once dvdd is up (own rows, V2, W2) | ≤ 0.3 V; ≥ 2.7 V; ≤ 0.3 V | 0.7 to 2.6 mV; 3.04 V worst; -0.4 mV worst | all three | shifters bench, schematic |
 | trim: code nearest 50 nA in 30 mismatch samples a corner, 27 C (own row, R6) | 1 to 30 | 3 to 27 | all three | trim_range bench, schematic |
@@ -71,74 +76,99 @@ exited 0 with an identical values.csv and the same three stops.
 | I0 against its ideal: systematic, and every mismatch sample (own rows, W6) | ±0.3%, ±3.0% | +0.02 to +0.16%; -1.24 to +1.59% | all three | trim_range bench, schematic |
 | LU.b and wide-metal spacing on both drawn blocks (own rows) | ≤ 20 um; margin ≥ 0 | 6.2 and 2.8 um; margins 0.98 um and more | drawn geometry | layout_rules bench, layout |
 | OTA open-loop DC gain (own row, signoff/integrator_ota.toml) | ≥ 80 dB | 112.6 / 114.2 / 110.6 | tt / ss_cold / ff_hot | ota_dc_gain bench, extracted |
-| comparator decision for 1 mV with its level_down (own row, signoff/comparator.toml) | ≤ 80 ns | 10.5 / 11.8 / 10.3 | tt / ss_cold / ff_hot | cmp_decision bench, extracted |
-| first valid code after a late avdd, and after an avdd dip (own rows, R4) | ±1.5 LSB | run stopped at 246.45 us | tt | power_up bench, extracted OTA and comparator; open (unmet: runs stop) |
+| comparator decision for 1 mV with its level_down, vcm and bias from the bias block (own row, signoff/comparator.toml) | ≤ 80 ns | 11.5 / 12.7 / 10.7 | tt / ss_cold / ff_hot | cmp_decision bench, extracted |
+| comparator trip point after 20 decisions high minus after 20 decisions low (own row, X3) | ≤ 0.2 mV | 0.000 / 0.020 / 0.000 | tt / ss_cold / ff_hot | cmp_memory bench, extracted |
+| first valid code after a late avdd, and after an avdd dip (own rows, R4) | ±1.5 LSB | +0.64, +0.63 | tt | power_up bench, extracted OTA and comparator |
 
 Both drawn blocks pass the kit's DRC with zero errors and match in LVS (signoff/integrator_ota.toml,
-signoff/comparator.toml; 8,381 and 1,836 um2). The three planted faults of the channel's
+signoff/comparator.toml; 8,381 and 2,121 um2). The four planted faults of the channel's
 configuration were caught in that run: a level_up pull-down on the wrong node (shifters_dvdd_absent),
-the controller's time-out compared one clock late (logic_bench, 5 failures) and trim bit 3 of the
-reference drawn with half its units (trim_model_gain, -3.10% at tt); the comparator's configuration
-catches its layout fault. The convert bench prints the largest step of vcm at a decision edge during
-the 90% run-downs (design review V8): 0.63 / 0.28 / 0.89 mV at tt / ss_cold / ff_hot. Iref in every
-channel figure is the core's own: the drain current of the reference's sink cascode, read from the
-model's operating-point outputs. The fractional code cuts both run-downs at a common level of vint -
-sum, the charge on Cint (doc/design-notes.md).
+the controller's time-out compared one clock late (logic_bench), trim bit 3 of the reference drawn
+with half its units (trim_model_gain) and the bias's start keepers with their gates back on avdd
+(bias_start_dc); the comparator's configuration catches its layout fault. Iref in every channel
+figure is the core's own: the drain current of the reference's sink cascode, read from the model's
+operating-point outputs. The fractional code cuts both run-downs at a common level of vint - sum,
+the charge on Cint (doc/design-notes.md).
 
-Outside CI: `make zero-long` (design review R3, runs/zero_long_tt.txt, tt, gear, extracted OTA and
-comparator, commit d653635) read +0.64 LSB on the conversion at 10% after fifty zero-input
-conversions, whose codes were 0 to 2, with vint's held level 0.05 LSB from where it began; `make
-crossings` (doc/crossings.md) met every row at the four crossings, the comparator's decision time on
-its extraction among them; `make seeds` (runs/seeds_zero.txt, 20 more mismatch samples a corner)
-read zero_code 0 and pedestals of 0.25 to 0.45 LSB in the 56 runs that finished, and 4 of its 60 runs
-stopped. These three records predate the fractional code and pedestal read on vint - sum.
+**Open items.** Every row of the specification is met. signoff/pending, which CI prints, holds
+three figures of the plan that are not: the highest zero-input code of the long zero run (2 where
+the plan expects at most 1), the 6 CPU minutes a channel deck on its first try, and the comparator's
+1 mV budget of kickback on vcm at ff_hot.
 
-**Runs that stop.** In that sign-off run 3 of the 47 channel runs stopped with ngspice's 'timestep
-too small' after a NaN in Newton's solution, each at the start of a rising clock edge: zero-bench
-sample 7 at tt (7.95 us), the gain run at ff_hot (9.7 us) and the power-up run (246.45 us). Seven
-recorded attempts (runs/zero_stops_attempt1.txt to attempt7.txt) and the evidence in
-doc/design-notes.md (Newton's iterates in the kit's clock gate on a 2 ns step across a clock edge)
-point at the simulator, not at signoff, so those rows stand in signoff/pending as 'unmet:', and CI
-prints every zero-bench run's figures or stop beside the sign-off.
+The convert bench prints the largest step of vcm at a decision edge during the 90% run-downs
+(design review V8; no row judges it, and it stands in signoff/pending): 0.71 / 0.49 / 1.58 mV at tt / ss_cold / ff_hot, against 0.63 / 0.28 /
+0.89 mV in release 0.3 and the comparator's 1 mV budget. The comparator's own bench reads 0.66 /
+0.81 / 0.45 mV on a vcm without the OTA's and the dump buffer's input gates. The rise at ff_hot came
+with this release's comparator and bias and is not analysed yet.
+
+**Runs that stop, and the ladder.** ngspice 45 ends some whole-channel runs with 'Timestep too
+small' after a NaN enters Newton's solution at a clock edge (runs/zero_stops_attempt1.txt to
+attempt7.txt, doc/design-notes.md); every shorter retry starts from that NaN, while the same deck
+with another largest step takes another step history and finishes. Every channel deck therefore
+runs through felsic_ion/ladder.py: a run that stops is run again from t = 0 with its largest step
+halved, 20, then 10, then 5 ns, at most twice. Only the stop decides a rerun, never a figure, and
+the first run that finishes gives the figures. Each run prints DECK_reruns, and CI prints the tally
+of every channel deck (python3 -m felsic_ion.stops). In that run 47 of the 50 decks finished on
+their first try; zero tt samples 3 and 9 (stops at 42.20 and 7.95 us) and the gain run at ff_hot
+(50.83 us) finished at 10 ns.
+
+Outside CI (records in runs/, each written whole by its make target):
+- `make zero-long` (design review R3, X3, runs/zero_long.txt): thirty zero-input conversions and one
+  at 10% at each corner on the zero bench's sample with the largest pedestal there (tt sample 10,
+  ss_cold sample 10, ff_hot sample 8; 0.38 to 0.42 LSB). The highest zero-input code was 2 at every
+  corner, with mean codes of 0.37 / 0.43 / 0.37 and vint's held level ending -0.09 / -1.16 / -0.88 LSB
+  from where it began; the plan's target of 1 is not met (signoff/pending, zero_long_code_max, and
+  doc/design-notes.md for the cause). Each run took about 16 to 18 CPU minutes.
+- `make seeds` (runs/seeds_zero.txt, 20 more mismatch samples a corner, seed 2): every one of the 60 runs finished, 57 on the first try and 3 at 10 ns after one stop each (ss_cold samples 20002 and 20013 at 1.46 and 1.51 us, tt sample 20011 at 16.95 us); zero_code 0 in all 60, pedestals 0.21 to 0.47 LSB.
+- `make startup-dc` (runs/startup_dc.txt): the bias released from its zero-current state with avdd
+  steady and gmin at 1e-15 started in 0.96 to 1.18 us; the bias of release 0.3 did not start at ss_cold.
+- `make crossings` (doc/crossings.md): every row met at the crossings of the ranges; vcm 66.1 mV
+  from 1.5 V at the slow-cold crossing with the passives at bcs.
 
 ![model's transfer curve and INL at tt](doc/img/transfer_inl.png)
 ![gain error and drift across corners](doc/img/gain_corners.png)
 
-The plots are generated by benches/plot_datasheet.py from the sign-off run of 57d86e5: the model's
-transfer curve after the trim tool's code, with its INL (numerical residue of 2e-7 LSB), and the
-channel's gain error at 27 C and drift, each trimmed by the trim tool on that corner's model (the
-gain run at ff_hot stopped, so it has no point).
+The plots are generated by benches/plot_datasheet.py from the sign-off run of 55032cf: the model's
+transfer curve after the trim tool's code, with its INL (numerical residue only), and the channel's
+gain error at 27 C and drift, each trimmed by the trim tool on that corner's model.
 
-**CPU.** Each ngspice run is single-threaded; the times below are each run's wall time in that
-sign-off run (from the run folder's first file to its last), 8 runs at a time on 8 cores, so close
-to its CPU time (OTA and comparator extracted, method=trap).
+**CPU.** Each ngspice run is single-threaded; the CPU seconds below are each deck's own (its
+process's user and system time, from the ladder records), with 8 runs at a time on 8 cores (OTA and
+comparator extracted, method=trap). The convert bench runs its two decks side by side.
 
-| bench | runs | seconds a run | simulated clocks a run |
-|---|---|---|---|
-| zero | 30 (1 stopped) | 132 to 162 | 440 |
-| convert | 3 | 522 / 499 / 547 (tt / ss_cold / ff_hot) | 1140 |
-| model (block runs, channel, model) | 3 | 456 / 448 / 482 | 930 |
-| gain (block runs, model, trim tool, channel) | 3 (1 stopped) | 351, 337 | 720 |
-| drift (block runs, model, trim tool, channel) | 6 | 343 to 382 | 720 |
-| idd, power_up | 1 each | 245; stopped after 319 s | 580, 1060 |
-| inl (block runs, model) | 3 | 58 to 60 | — |
-| flow (two threads), logic | 1 each | 71, under 1 | — |
-| ota_loop, noise, shifters | 3 each | 5 to 22 | — |
-| trim_range, ref_loop, startup, dump_loop | 93, 3, 3, 3 | 1 to 3 | — |
+| bench | decks | first tries that finished, CPU s | stops, and reruns' CPU s | CPU s in all |
+|---|---|---|---|---|
+| zero | 30 | 149 to 206 | tt sample 3 stopped at 42.20 us, sample 9 at 7.95 us; reruns at 10 ns 168 and 189 | 5334 |
+| convert | 6 | 90% deck 518 to 588; 10% deck 223 to 249 | none | 2355 |
+| idd | 1 | 308 | none | 308 |
+| power_up | 1 | 366 | none | 366 |
+| gain | 3 | 378 to 397 | ff_hot stopped at 50.83 us; rerun at 10 ns 528 | 1489 |
+| drift | 6 | 365 to 422 | none | 2332 |
+| model | 3 | 498 to 528 | none | 1539 |
 
-Every run is within the plan's 12 CPU minutes (the slowest, convert at ff_hot, 547 s), and the whole
-.ci/run within its 45 minutes (29). The block runs that give the model its parameters take about 60 s
-at each corner; the model's own conversions take seconds.
+The other benches' runs take seconds to about two minutes each (run folders' times): inl 75 to 103 s, flow 75 s, ota_loop 15 to 28 s (33 runs), noise 10 to 14 s, shifters 5 to 7 s, trim_range 2 to 5 s (93 runs), startup, startup_slow, startup_dc, ref_loop and dump_loop 1 to 4 s. The gain, drift and model benches' block runs and model take about 70 to 100 s a run before their channel deck.
+
+.ci/run took 44 minutes on 8 cores, within the plan's 45, reruns included. signoff starts the runs in
+the order of the rows, and the power-up run, whose rows come last, ran alone for the sign-off's
+last six minutes. The plan also asks for no channel deck above 6 CPU minutes on its first try at
+its slowest corner, and that is not met (signoff/pending, cpu_first_try_deck). The convert
+bench's 90% deck (two conversions at 90% after a priming one at 10%, 456 run-down clocks), the gain
+and drift decks and the model's channel deck do not meet that: about 75 accepted time points a
+run-down clock and 45 a clock at rest, within a few nanoseconds of the clock edges, at about 9 ms
+each, whatever the largest step (doc/design-notes.md). The sign-off's channel decks took 229 CPU
+minutes and the whole sign-off about 280, so a machine of 2 cores would need about 140 minutes for
+it, beyond CI's 120.
 
 ## Use
 
 A conversion at typical (the whole channel in transistors, the controller cosimulated through
-d_cosim with Verilator):
+d_cosim with Verilator), at 10% and at 90% of full scale:
 
     make convert
 
-The trim code from two records of 32 conversions at trim code 31 (format and refusals in
-felsic_ion/trim.py, the procedure in doc/datasheet.rst):
+The trim code from two records of 32 conversions at trim code 31, each row a code with its valid
+and ovr as the pins give them (format and refusals in felsic_ion/trim.py, the procedure in
+doc/datasheet.rst):
 
     python3 -m felsic_ion.trim LOW.csv HIGH.csv
 
@@ -153,12 +183,13 @@ The tests of the project's own measurement code:
     make test
 
 `make test` first installs the Python packages that the project imports (requirements.txt: numpy,
-scipy, pytest, klayout, matplotlib) for the user. The project needs these tools on the PATH: ngspice 45 (with
-d_cosim), xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys and OpenROAD with the
-OpenROAD flow scripts in $FLOW_HOME, Python 3, and `signoff`, the sign-off command of this machine. `signoff run
-signoff/felsic_ion.toml` judges every row of the specification; its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of
-open items, signoff/pending, which CI prints. The IHP SG13G2 kit is read from $PDK_ROOT.
+scipy, pytest, klayout, matplotlib) for the user and builds the model that its tests run. The
+project needs these tools on the PATH: ngspice 45 (with d_cosim), xschem, Verilator, Icarus Verilog,
+Magic, Netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, Python 3,
+and `signoff`, the sign-off command of this machine. `signoff run signoff/felsic_ion.toml` judges
+every row of the specification; its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which
+CI prints. The IHP SG13G2 kit is read from $PDK_ROOT.
 
 ## Layout of the project
 
@@ -170,10 +201,10 @@ open items, signoff/pending, which CI prints. The IHP SG13G2 kit is read from $P
 | model/ | the channel's real-number model around the controller, and its conversion testbench (Icarus) |
 | logic/ | the controller's self-checking bench around the model and its reset test |
 | flow/ | the controller through the kit's stock OpenROAD flow (configuration, constraints, hooks) |
-| benches/ | ngspice decks, the ISFET bench model, the command benches (model, gain, INL) and thin posts |
+| benches/ | ngspice decks, the ISFET bench model, the channel benches' runner (channel_bench.py), the command benches (model, gain, INL), the record generators of `make zero-long` and thin posts |
 | layout/ | Magic Tcl scripts of the drawn blocks (integrator_ota, comparator), built by `make` into build/layout/, and the PNG renderer |
-| felsic_ion/ | the measurements (fractional code, gain, noise, power-up, trim span, layout rules, flow reports, area), the model's parameters and runs, the trim tool and the stop tally (Python) |
+| felsic_ion/ | the measurements (fractional code, gain, noise, power-up, trim span, layout rules, flow reports, area), the ladder of largest steps and its tally, the model's parameters and runs, the trim tool (Python) |
 | tests/ | pytest tests of the measurement code and the trim tool; tests/faults/ holds the planted faults |
 | signoff/ | the sign-off configurations (channel, integrator_ota, comparator), the locked limits and the open items |
-| runs/ | records of runs outside CI (stop counts, the tolerance comparison, zero-long, seeds) |
+| runs/ | records of runs outside CI (stop counts, the tolerance comparison, zero-long, seeds, DC start) |
 | doc/ | datasheet, design notes, the design review table (design_review.rst), the crossings record and the plots |

@@ -2,8 +2,8 @@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Comparator decision for 1 mV with its level_down, worse of both flips (extracted) | at most 80 | 12.591 | ns | ff_hot_3v0 | 9.1778 | 12.591 | met on the schematic |
-| Integrator loop phase margin, worst state | at least 60 | 85.981 | deg | ss_cold_passives_bcs | 85.981 | 93.573 | met on the schematic |
+| Comparator decision for 1 mV with its level_down, worse of both flips (extracted) | at most 80 | 13.734 | ns | ff_hot_3v0 | 9.9059 | 13.734 | met on the schematic |
+| Integrator loop phase margin, worst state | at least 60 | 85.993 | deg | ss_cold_passives_bcs | 85.993 | 93.601 | met on the schematic |
 | vcm from 1.5 V at the loop bench's operating points | at most 100 | 66.264 | mV | ff_hot_passives_wcs | 46.89 | 66.264 | met on the schematic |
 | Reference loop phase margin | at least 45 | 66.895 | deg | ss_cold_passives_bcs | 66.895 | 70.176 | met on the schematic |
 | Bias settled within 1% after a 10 us ramp | at most 20 | 7.2026 | us | ss_cold_3v6 | 4.4383 | 7.2026 | met on the schematic |

@@ -438,6 +438,11 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   samples with the largest pedestals take two clocks now and then. Either a designed pedestal of
   about 0.2 LSB or a preamplifier with a time constant under 15 ns would keep every such code at 0 or
   1; neither was tried in this release.
+- The clean-clone CI run of 55032cf, with the convert bench's decks side by side, took 44 minutes
+  (2617 s) and gave the same values.csv as the run of 41b0a53, with the same three stops. Its last
+  six minutes were the power-up run alone: signoff starts the runs in the order of the rows, and the
+  power-up rows come last. The 90% deck beside the 10% deck took 518 to 588 CPU s against 443 to
+  506 s alone.
 
 ## bias: vcm at the crossings and the DC start (release 0.4)
 - vcm sat 97.0 mV from 1.5 V at ss, -40 C, 3.0 V with the passives at bcs, and 92.9 mV below it
