@@ -14,21 +14,18 @@ Each deck's tries are recorded in ladder.txt in its folder, one line a try:
 which python3 -m felsic_ion.stops tallies over a sign-off run.
 """
 
-import os
 import re
-import subprocess
 from pathlib import Path
 from typing import NamedTuple
 
-from .spice import BenchError, expanded
+from . import spice
+from .spice import BenchError
 
 STEPS = (20e-9, 10e-9, 5e-9)
 RECORD = "ladder.txt"
 
 _TRAN = re.compile(r"(?im)^\.tran[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)(.*)$")
 _STOP = re.compile(r"Timestep too small[;,]?\s*(?:time\s*=\s*([0-9.eE+-]+))?", re.I)
-_FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                     r"no such command|Unable to open input file|Message: .*(failed to|cannot open)", re.M)
 
 
 class Stopped(BenchError):
@@ -62,29 +59,14 @@ def with_step(text, step):
     return _TRAN.sub(lambda card: f".tran {value} {card[2]} {card[3]} {value}{card[5]}", text)
 
 
-def _process(command, folder, log, errors):
-    """(exit code, CPU seconds) of one process; the CPU is that process's own, so that decks run
-    side by side each count theirs."""
-    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=errors)
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
 def run_once(folder, name, text):
     """Run one deck; (its log, CPU seconds). Stopped for a stop, BenchError for any other failure."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(expanded(text) + "\n.end\n")
-    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as errors:
-        code, cpu = _process(["ngspice", "-b", deck.name], folder, log, errors)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    notes = (folder / f"{name}.err").read_text(errors="replace")
+    text, notes, code, cpu = spice.ngspice(folder, name, text)
     stop = _STOP.search(text) or _STOP.search(notes)
     if stop:
         when = float(stop.group(1)) if stop.group(1) else None
         raise Stopped(f"ngspice stopped {folder / name}.sp: {stop.group(0).strip()}", when, cpu)
-    if code != 0 or (failed := _FAILED.search(text) or _FAILED.search(notes)):
-        reason = failed.group(0).strip() if code == 0 else f"exit code {code}"
+    if reason := spice.failure(text, notes, code):
         raise BenchError(f"ngspice failed in {folder / name}.sp: {reason}")
     return text, cpu
 

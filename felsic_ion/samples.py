@@ -11,13 +11,18 @@ from pathlib import Path
 _RUN = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
 
 
-def figure(path, name):
-    """The last value printed as "name = number" in a log; ValueError where there is none."""
+def printed(path, name):
+    """The last value printed as "name = number" in a log, as printed; ValueError where there is none."""
     text = Path(path).read_text(errors="replace") if Path(path).is_file() else ""
     found = re.findall(rf"(?m)^{re.escape(name)} = ([-+0-9.eE]+)$", text)
     if not found:
         raise ValueError(f"{path}: no {name}")
-    return float(found[-1])
+    return found[-1]
+
+
+def figure(path, name):
+    """The last value printed as "name = number" in a log; ValueError where there is none."""
+    return float(printed(path, name))
 
 
 def worst(folder, name, log="command.log"):

@@ -37,18 +37,39 @@ def expanded(text):
     return re.sub(r"(?m)^\.include\s+\$ROOT/(\S+)\s*$", read_in, text).replace("$ROOT", str(ROOT))
 
 
-def run_ngspice(folder, name, text):
-    """Write and run one deck in its own folder; its standard output, or BenchError if the run failed."""
+def _process(command, folder, log, errors):
+    """(exit code, CPU seconds) of one process; the CPU is that process's own, so that runs side by
+    side each count theirs."""
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=errors)
+    _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def ngspice(folder, name, text):
+    """Write and run one deck in its own folder; (its standard output, its standard error, exit code,
+    CPU seconds)."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(expanded(text) + "\n.end\n")
     # stderr apart: its notes (gmin stepping) otherwise land inside the echoed lines that are read
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as errors:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=errors)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    notes = (folder / f"{name}.err").read_text(errors="replace")
-    if done.returncode != 0 or (failed := FAILED.search(text) or FAILED.search(notes)):
-        reason = failed.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        code, cpu = _process(["ngspice", "-b", deck.name], folder, log, errors)
+    return ((folder / f"{name}.log").read_text(errors="replace"),
+            (folder / f"{name}.err").read_text(errors="replace"), code, cpu)
+
+
+def failure(text, notes, code):
+    """Why a run failed, from its exit code and its output, or None."""
+    if code != 0:
+        return f"exit code {code}"
+    failed = FAILED.search(text) or FAILED.search(notes)
+    return failed.group(0).strip() if failed else None
+
+
+def run_ngspice(folder, name, text):
+    """Write and run one deck in its own folder; its standard output, or BenchError if the run failed."""
+    text, notes, code, _ = ngspice(folder, name, text)
+    if reason := failure(text, notes, code):
         raise BenchError(f"ngspice failed in {folder / name}.sp: {reason}")
     return text
 

@@ -1,7 +1,7 @@
 import sys
 
 import pytest
-from felsic_ion import ladder
+from felsic_ion import ladder, spice
 from felsic_ion.ladder import Stopped, read_record, run_channel, with_step
 from felsic_ion.spice import BenchError
 
@@ -89,7 +89,7 @@ def test_a_real_stop_message_is_read_with_its_time(tmp_path, monkeypatch):
     def fake_ngspice(command, folder, log, errors):
         log.write("doAnalyses: TRAN:  Timestep too small; time = 9.72178e-05, timestep = 2.5e-20\n")
         return 1, 42.0
-    monkeypatch.setattr(ladder, "_process", fake_ngspice)
+    monkeypatch.setattr(spice, "_process", fake_ngspice)
     with pytest.raises(Stopped) as stop:
         ladder.run_once(tmp_path, "zero", DECK)
     assert stop.value.when == pytest.approx(97.2178e-6)
@@ -100,7 +100,7 @@ def test_the_cpu_of_a_run_is_its_own_process_alone(tmp_path):
     (tmp_path / "busy.py").write_text("import time\nend = time.process_time() + 0.4\n"
                                       "while time.process_time() < end:\n    pass\n")
     with open(tmp_path / "log", "w") as log, open(tmp_path / "err", "w") as errors:
-        code, cpu = ladder._process([sys.executable, "busy.py"], tmp_path, log, errors)
-        idle, rest = ladder._process([sys.executable, "-c", "pass"], tmp_path, log, errors)
+        code, cpu = spice._process([sys.executable, "busy.py"], tmp_path, log, errors)
+        idle, rest = spice._process([sys.executable, "-c", "pass"], tmp_path, log, errors)
     assert code == 0 and 0.4 <= cpu < 2.0
     assert idle == 0 and rest < 0.4
