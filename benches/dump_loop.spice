@@ -18,7 +18,8 @@ xdump avdd 0 vcm dump ib dump_buffer
 
 * ITS LOAD: the steering cell with the sensor on iin at full scale and a 50 nA sink on isink; sum
 * and vint held by the integrator's loop, a source here; the core's wire loads
-xsteer avdd 0 iin isink sum dump vint up dn rst preb steering
+xsteer avdd 0 iin isink sum dump vint up dn rst pre vref steering
+vvref vref 0 0.5
 xsensor iin sensor_gate avdd isfet
 xsensor_replica sensor_gate sensor_gate avdd isfet
 isensor_replica sensor_gate 0 200n
@@ -31,7 +32,7 @@ xw_isink isink 0 cparasitic c=20f
 vup up 0 0
 vdn dn 0 0
 vrst rst 0 0
-vpreb preb 0 0
+vpre pre 0 0
 
 .control
 let avdd_level = @vdd[dc]

@@ -32,9 +32,9 @@ btrim4 trim4 0 v={trim_b4}*v(dvdd)
 xbias avdd 0 vcm ready_hv ib_ota ib_cmp ib_dump ib_ref bias
 xota avdd 0 vcm sum vint ib_ota integrator_ota
 xcint sum vint cap_cmim w=46.15u l=46.15u m=1
-xdump avdd 0 vcm dump ib_dump dump_buffer
+xdump avdd 0 sum dump ib_dump dump_buffer
 xref avdd 0 dvdd vref trim0 trim1 trim2 trim3 trim4 isink ib_ref ref_gate ref_gate reference
-xsteer avdd 0 iin isink sum dump vint up_hv dn_hv rst_hv pre_hvb steering
+xsteer avdd 0 iin isink sum dump vint up_hv dn_hv rst_hv pre_hv vref steering
 xdet dvdd avdd 0 nodvdd dvdd_detect
 xlu_up dvdd avdd 0 up up_hv up_hvb nodvdd level_up
 xlu_dn dvdd avdd 0 dn dn_hv dn_hvb nodvdd level_up
@@ -54,7 +54,8 @@ xw_iin iin 0 cparasitic c=20f
 xw_up up_hv 0 cparasitic c=20f
 xw_dn dn_hv 0 cparasitic c=20f
 xw_rst rst_hv 0 cparasitic c=15f
-xw_pre pre_hvb 0 cparasitic c=10f
+xw_pre pre_hv 0 cparasitic c=10f
+xw_pre_hvb pre_hvb 0 cparasitic c=3f
 xw_nodvdd nodvdd 0 cparasitic c=30f
 xw_up_hvb up_hvb 0 cparasitic c=3f
 xw_dn_hvb dn_hvb 0 cparasitic c=3f

@@ -17,10 +17,10 @@ xbias avdd 0 vcm ready ib_ota ib_cmp ib_dump ib_ref bias
 xota avdd 0 vcm sum vint ib_ota integrator_ota
 xcint sum vint cap_cmim w=46.15u l=46.15u m=1
 xcmp avdd 0 cmp_inp vcm avdd cmp_out ib_cmp comparator
-xdump avdd 0 vcm dump ib_dump dump_buffer
+xdump avdd 0 sum dump ib_dump dump_buffer
 rbench bench_ref vref 1k
 xref avdd 0 dvdd vref 0 0 0 0 dvdd isink ib_ref ref_gate ref_gate reference
-xsteer avdd 0 iin isink sum dump vint up dn rst preb steering
+xsteer avdd 0 iin isink sum dump vint up dn rst pre vref steering
 xsensor iin sensor_gate avdd isfet
 vsensor_gate sensor_gate 0 {vdd}
 xw_sum sum 0 cparasitic c=30f
@@ -36,7 +36,7 @@ xw_iin iin 0 cparasitic c=20f
 vup up 0 0
 vdn dn 0 0
 vrst rst 0 0
-vpreb preb 0 0
+vpre pre 0 {vdd}
 
 * NOISE INPUTS
 * A test current into sum gives the transimpedance 1/(2 pi f Cint) and so Cint at the corner; a

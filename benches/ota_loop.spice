@@ -2,12 +2,11 @@ felsic-ion ota_loop: integrator loop gain by Tian's method, broken at the OTA ou
 .include $ROOT/benches/isfet.spice
 
 * SUPPLY AND BIAS
-* The bias block at the corner biases the OTA and the comparator and gives vcm; the dump buffer's and
-* the reference's bias outputs go into diode-connected pMOS as their blocks' inputs. The supply ramps
+* The bias block at the corner biases the OTA, the comparator and the dump buffer and gives vcm; the
+* reference's bias output goes into a diode-connected pMOS as its block's input. The supply ramps
 * over 10 us for the transient that gives the idle current; its dc value serves the operating points.
 vdd avdd 0 dc {vdd} pwl(0 0 10u {vdd})
 xbias avdd 0 vcm ready ib ib_cmp ib_dump ib_ref bias
-xload_dump ib_dump ib_dump avdd avdd sg13_hv_pmos w=2u l=4u ng=1 m=1
 xload_ref ib_ref ib_ref avdd avdd sg13_hv_pmos w=2u l=4u ng=1 m=1
 xw_vcm vcm 0 cparasitic c=60f
 
@@ -20,9 +19,13 @@ iinj 0 vint dc 0 ac 0
 
 * INTEGRATOR AND ITS LOADS
 * Cint with its top plate on sum; the steering cell with the sensor on iin and a 57.5 nA sink on
-* isink, dump held at vcm; the comparator on vint; wire loads as in the core.
+* isink, dump from the dump buffer, which follows sum and loads it with its input gate, as in the
+* core; the comparator on vint; wire loads as in the core.
 xcint sum vint cap_cmim w=46.15u l=46.15u m=1
-xsteer avdd 0 iin isink sum vcm vint up dn rst preb steering
+xsteer avdd 0 iin isink sum dump vint up dn rst pre vref steering
+xdump avdd 0 sum dump ib_dump dump_buffer
+xw_dump dump 0 cparasitic c=30f
+vvref vref 0 dc 0.5
 xsensor iin sensor_gate avdd isfet
 vsensor_gate sensor_gate 0 {vdd}
 isink isink 0 0
@@ -31,11 +34,10 @@ xw_sum sum 0 cparasitic c=30f
 xw_vint vint 0 cparasitic c=40f
 xw_iin iin 0 cparasitic c=20f
 xw_isink isink 0 cparasitic c=20f
-* steering controls at avdd levels, set for each state below (pre is low in every one of them, so
-* preb is high)
+* steering controls at avdd levels, set for each state below (pre is low in every one of them)
 vup up 0 dc 0
 vdn dn 0 dc 0
-vpreb preb 0 dc {vdd} pwl(0 0 10u {vdd})
+vpre pre 0 dc 0
 
 * STATE CURRENT AT SUM
 * 180 nA in run-up (90% of full scale), 57.5 nA out of sum in run-down, none when idle or in reset

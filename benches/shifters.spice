@@ -15,7 +15,8 @@ xcg clk_cmp clk dvdd dvdd 0 sg13g2_lgcp_1
 xbup up 0 dvdd 0 sg13g2_buf_1
 xbdn dn 0 dvdd 0 sg13g2_buf_1
 xbrst rst 0 dvdd 0 sg13g2_buf_1
-* pre rises at 64.5 us: its level_up's inverted output pre_hvb, which the steering uses, must fall
+* pre rises at 64.5 us: its level_up's inverted output pre_hvb must fall (the detector's pull-down
+* acts on the other side, out, so this shows that it has let go of outb too)
 vpre pre_src 0 pulse(0 {dvdd} 64.5u 2n 2n 500n 1u)
 xbpre pre pre_src dvdd 0 sg13g2_buf_1
 
@@ -31,7 +32,8 @@ xw_clk clk_hv 0 cparasitic c=30f
 xw_up up_hv 0 cparasitic c=20f
 xw_dn dn_hv 0 cparasitic c=20f
 xw_rst rst_hv 0 cparasitic c=15f
-xw_pre pre_hvb 0 cparasitic c=10f
+xw_pre pre_hv 0 cparasitic c=10f
+xw_pre_hvb pre_hvb 0 cparasitic c=3f
 
 .save v(avdd) v(dvdd) v(nodvdd) v(clk_hv) v(up_hv) v(dn_hv) v(rst_hv) v(pre_hv) v(pre_hvb)
 .control

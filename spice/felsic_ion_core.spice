@@ -14,11 +14,14 @@ xcint sum vint cap_cmim w=46.15u l=46.15u m=1
 xcmp avdd avss vint vcm clk_hv cmp_hv ib_cmp comparator
 
 * DUMP BUFFER AND REFERENCE
-xdump avdd avss vcm dump ib_dump dump_buffer
+* The dump buffer follows sum, not vcm: a sensor that leaves dump for sum then carries only the
+* buffer's own offset into sum (its capacitance times dump - sum is most of the pedestal's spread)
+xdump avdd avss sum dump ib_dump dump_buffer
 xref avdd avss dvdd vref trim0 trim1 trim2 trim3 trim4 isink ib_ref ref_gate ref_gate reference
 
 * STEERING
-xsteer avdd avss iin isink sum dump vint up_hv dn_hv rst_hv pre_hvb steering
+* the pedestal packet is CP x vref (steering.sch)
+xsteer avdd avss iin isink sum dump vint up_hv dn_hv rst_hv pre_hv vref steering
 
 * COMPARATOR CLOCK GATE: the kit's latch-based gate passes the clock pulse of clock m only if cmp_en
 * was high at the end of clock m-1, so the comparator and its level_up switch only in the clocks whose
@@ -53,14 +56,14 @@ xw_cmp cmp_hv avss cparasitic c=15f
 xw_up up_hv avss cparasitic c=20f
 xw_dn dn_hv avss cparasitic c=20f
 xw_rst rst_hv avss cparasitic c=15f
-xw_pre pre_hvb avss cparasitic c=10f
+xw_pre pre_hv avss cparasitic c=10f
 xw_nodvdd nodvdd avss cparasitic c=30f
 * the level_up outputs that no block reads end in a short stub of their own, as drawn
 xw_clk_hvb clk_hvb avss cparasitic c=3f
 xw_up_hvb up_hvb avss cparasitic c=3f
 xw_dn_hvb dn_hvb avss cparasitic c=3f
 xw_rst_hvb rst_hvb avss cparasitic c=3f
-xw_pre_hv pre_hv avss cparasitic c=3f
+xw_pre_hvb pre_hvb avss cparasitic c=3f
 * dvdd side, level_down to the controller's first gates (their inputs are in the controller's netlist)
 xw_clk_lv clk avss cparasitic c=20f
 xw_cmp_lv cmp avss cparasitic c=10f

@@ -43,26 +43,26 @@ C {lab_pin.sym} -880 430 0 1 {name=l19 lab=avss}
 C {lab_pin.sym} -880 400 0 1 {name=l20 lab=avss}
 T {three units: 1.5 uA, sinks 300 nA with margin} -740 390 0 0 0.2 0.2 {}
 T {input pair} -240 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -200 0 0 {name=M6 l=8u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -200 0 0 {name=M6 l=12u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 1 {name=l21 lab=mirror}
 C {lab_pin.sym} -220 -200 0 0 {name=l22 lab=out}
 C {lab_pin.sym} -180 -170 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} -180 -200 0 1 {name=l24 lab=avss}
-T {WL=480 um2: 0.45 mV sigma at 7 mV um, L=8u for low gds} -40 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -50 0 0 {name=M7 l=8u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {WL=720 um2: 0.37 mV sigma at 10 mV um; dump follows sum, so this offset alone sets the sensor's share} -40 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -50 0 0 {name=M7 l=12u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -80 0 1 {name=l25 lab=first}
 C {lab_pin.sym} -220 -50 0 0 {name=l26 lab=in}
 C {lab_pin.sym} -180 -20 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} -180 -50 0 1 {name=l28 lab=avss}
 T {matched to M6} -40 -60 0 0 0.2 0.2 {}
 T {mirror load} -240 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 200 0 0 {name=M8 l=10u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 200 0 0 {name=M8 l=14u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 230 0 1 {name=l29 lab=mirror}
 C {lab_pin.sym} -220 200 0 0 {name=l30 lab=mirror}
 C {lab_pin.sym} -180 170 0 1 {name=l31 lab=avdd}
 C {lab_pin.sym} -180 200 0 1 {name=l32 lab=avdd}
-T {L=10u, strong inversion: load share 0.3 mV} -40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 350 0 0 {name=M9 l=10u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {L=14u, strong inversion: load share 0.2 mV; at 20u the mirror pole cost 14 degrees at ff_hot} -40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 350 0 0 {name=M9 l=14u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 380 0 1 {name=l33 lab=first}
 C {lab_pin.sym} -220 350 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} -180 320 0 1 {name=l35 lab=avdd}

@@ -14,7 +14,8 @@ C {iopin.sym} -400 -480 0 0 {name=p7 lab=vint}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=up}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=dn}
 C {ipin.sym} -400 -420 0 0 {name=p10 lab=rst}
-C {ipin.sym} -400 -400 0 0 {name=p11 lab=preb}
+C {ipin.sym} -400 -400 0 0 {name=p11 lab=pre}
+C {iopin.sym} -400 -380 0 0 {name=p12 lab=vref}
 T {SENSOR SWITCH TIMING} 0 -660 0 0 0.3 0.3 {}
 T {slow inverters, L=5u: 2 ns or more of overlap at every corner} 0 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MUP1 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -193,21 +194,65 @@ C {lab_pin.sym} -20 480 0 0 {name=l130 lab=rst}
 C {lab_pin.sym} 20 510 0 1 {name=l131 lab=sum}
 C {lab_pin.sym} 20 480 0 1 {name=l132 lab=avss}
 T {PEDESTAL} 400 340 0 0 0.3 0.3 {}
-T {smallest cap_cmim, 1.95 fF, plus switch junctions: about 2.5 fF charged to avdd,} 400 370 0 0 0.2 0.2 {}
-T {so each run-up takes 2.5 fF x (avdd - vcm), 0.3 to 0.45 LSB, into sum} 400 390 0 0 0.2 0.2 {}
-T {pre and up never overlap: one idle clock lies between them} 400 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 480 0 0 {name=MPC l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 450 0 1 {name=l133 lab=avdd}
-C {lab_pin.sym} 380 480 0 0 {name=l134 lab=preb}
-C {lab_pin.sym} 420 510 0 1 {name=l135 lab=pedestal}
-C {lab_pin.sym} 420 480 0 1 {name=l136 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 480 0 0 {name=MPS l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 450 0 1 {name=l137 lab=pedestal}
+T {a charge packet of CP x vref into sum in every run-up: vref, not avdd, sets it, and the dump buffer holds the top plate at sum} 400 370 0 0 0.2 0.2 {}
+T {pre: top plate on dump, bottom plate on avss; up: top plate on sum, then up_late lifts the bottom plate to vref} 400 390 0 0 0.2 0.2 {}
+T {up falls before up_late: the top plate leaves sum before MPB_R opens, so MPB_R's channel charge never reaches sum} 400 410 0 0 0.2 0.2 {}
+T {pre and up never overlap: one idle clock lies between them} 400 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=MPT_D l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 450 0 1 {name=l133 lab=dump}
+C {lab_pin.sym} 380 480 0 0 {name=l134 lab=pre}
+C {lab_pin.sym} 420 510 0 1 {name=l135 lab=ped_top}
+C {lab_pin.sym} 420 480 0 1 {name=l136 lab=avss}
+T {smallest nMOS switches: the top plate swings only dump to sum, a millivolt} 400 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 480 0 0 {name=MPT_S l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 450 0 1 {name=l137 lab=ped_top}
 C {lab_pin.sym} 580 480 0 0 {name=l138 lab=up}
 C {lab_pin.sym} 620 510 0 1 {name=l139 lab=sum}
 C {lab_pin.sym} 620 480 0 1 {name=l140 lab=avss}
-C {sg13g2_pr/cap_cmim.sym} 800 480 0 0 {name=CP model=cap_cmim w=1.14e-6 l=1.14e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 800 450 0 1 {name=l141 lab=pedestal}
-C {lab_pin.sym} 800 510 0 1 {name=l142 lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 800 480 0 0 {name=CP model=cap_cmim w=1.58e-6 l=1.58e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 800 450 0 1 {name=l141 lab=ped_top}
+C {lab_pin.sym} 800 510 0 1 {name=l142 lab=ped_bot}
+T {3.75 fF x 0.5 V = 1.9 fC, 0.15 LSB; with the switches and the sensor share 0.21 LSB into sum at tt} 760 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 480 0 0 {name=MPB_R l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 450 0 1 {name=l143 lab=vref}
+C {lab_pin.sym} 980 480 0 0 {name=l144 lab=up_late}
+C {lab_pin.sym} 1020 510 0 1 {name=l145 lab=ped_bot}
+C {lab_pin.sym} 1020 480 0 1 {name=l146 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=MPB_G l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 450 0 1 {name=l147 lab=ped_bot}
+C {lab_pin.sym} 1180 480 0 0 {name=l148 lab=pre}
+C {lab_pin.sym} 1220 510 0 1 {name=l149 lab=avss}
+C {lab_pin.sym} 1220 480 0 1 {name=l150 lab=avss}
+T {RUN-UP OFFSET} 1400 340 0 0 0.3 0.3 {}
+T {lends sum CH x avdd (about 1.5 LSB) for the run-up and takes it back as the run-down starts: no net charge,} 1400 370 0 0 0.2 0.2 {}
+T {but the run-up's last decision sees vint 1.5 LSB lower than the run-down's first one does. The integrator answers} 1400 390 0 0 0.2 0.2 {}
+T {the reference only after about 140 ns, so without it the first run-down decision, 125 ns in, never sees vint move} 1400 410 0 0 0.2 0.2 {}
+T {and a zero input that starts a run-down reads 2; with it, that decision trips and a zero input reads 0 or 1} 1400 430 0 0 0.2 0.2 {}
+T {CH steps on up_later, two slow inverters after up_late: after both make-before-break pairs have let go of dump, so} 1400 450 0 0 0.2 0.2 {}
+T {none of its charge reaches sum through a sensor or sink node that touches dump and sum at once} 1400 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 600 0 0 {name=MUP8 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l153 lab=avdd}
+C {lab_pin.sym} 1380 600 0 0 {name=l154 lab=up_late}
+C {lab_pin.sym} 1420 630 0 1 {name=l155 lab=up_delay2}
+C {lab_pin.sym} 1420 600 0 1 {name=l156 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 700 0 0 {name=MUN8 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 1 {name=l157 lab=up_delay2}
+C {lab_pin.sym} 1380 700 0 0 {name=l158 lab=up_late}
+C {lab_pin.sym} 1420 730 0 1 {name=l159 lab=avss}
+C {lab_pin.sym} 1420 700 0 1 {name=l160 lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=MUP9 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l161 lab=avdd}
+C {lab_pin.sym} 1580 600 0 0 {name=l162 lab=up_delay2}
+C {lab_pin.sym} 1620 630 0 1 {name=l163 lab=up_later}
+C {lab_pin.sym} 1620 600 0 1 {name=l164 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=MUN9 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 670 0 1 {name=l165 lab=up_later}
+C {lab_pin.sym} 1580 700 0 0 {name=l166 lab=up_delay2}
+C {lab_pin.sym} 1620 730 0 1 {name=l167 lab=avss}
+C {lab_pin.sym} 1620 700 0 1 {name=l168 lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=CH model=cap_cmim w=1.95e-6 l=1.95e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1800 570 0 1 {name=l151 lab=sum}
+C {lab_pin.sym} 1800 630 0 1 {name=l152 lab=up_later}
+T {5.7 fF x 3.3 V = 19 fC: 1.5 LSB at avdd 3.3 V, 1.4 to 1.6 over the supply range} 1760 680 0 0 0.2 0.2 {}
 T {Junction areas: the kit's subcircuit computes as/ad/ps/pd from w and ng, as none is given} 0 600 0 0 0.2 0.2 {}
 T {L=1u, not the shortest, on every hv device that switches across 3.3 V: at 0.4 to 0.5u the lateral field drives the kit's impact-ionisation current, and ngspice's transient stalls} -840 630 0 0 0.2 0.2 {}
