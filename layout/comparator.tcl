@@ -2,8 +2,8 @@
 # Run in build/layout by `make build/layout/comparator.gds`; writes comparator.gds there.
 #
 # Floorplan, all thick-oxide devices with vertical gates and one finger each:
-#   top     avdd rail (Metal1) over the N-taps of the two avdd wells
-#   pMOS    bias mirror | latch left | preamp well (on tail) | latch right | NAND latch, inverter
+#   top     avdd rail (Metal1) over the N-taps of the three pMOS wells, all on avdd
+#   pMOS    bias mirror | latch left | preamp well | latch right | NAND latch, inverter
 #   channel one horizontal Metal2 track a net, and avss shields; pMOS reach it by Metal3, nMOS by
 #           Metal1; M7 and M8 take their gates from a local line just under the pMOS row
 #   nMOS    reset switches, latch, preamp switches and loads symmetric about the preamp's axis |
@@ -11,7 +11,9 @@
 #   bottom  avss rail (Metal1) over a P-tap strip, within 3 um of every nMOS (LU.b)
 # Preamp input pair: M4 (inp) and M5 (inn), 8u/1u each, drawn as two 4u/1u units apiece in the
 # order A B B A (common centroid, one orientation), with a 4u/1u dummy at each end, all in an
-# N-well of their own on tail (bulk on common source). Units in parallel merge in LVS.
+# N-well of their own tied to avdd: the body effect keeps the pair saturated when vint lies far
+# below vcm, so that the latch and the preamplifier switches do not move tail (kickback on vint and
+# vcm). Units in parallel merge in LVS.
 # Latch, reset switches, preamp loads and the two preamp switches (M39 on done_p, M40 on done_n,
 # each from preamp_p to preamp_n) are mirrored about the same axis; M6 (clk, 4u/1u) is drawn
 # as two 2u/1u halves, one on each side, so that latch_tail reaches M7 and M8 alike.
@@ -180,7 +182,7 @@ foreach d {
 set xL2 [expr {$x - $gap}]
 nwell_tap $x0 $xL2
 
-# preamp well on tail: dummy A B B A dummy, 4u/1u units, sources on the left
+# preamp well on avdd: dummy A B B A dummy, 4u/1u units, sources on the left, each to the tail track
 set x [expr {$xL2 + 2.0}]
 set xP1 $x
 # The drains of the first A and the second B also reach the local lines of M7's and M8's gates, so
@@ -188,17 +190,10 @@ set xP1 $x
 # stubs, preamp_p met stack_p over a longer run than preamp_n met stack_n (0.73 against 0.62 fF),
 # a 0.5 mV offset in the extraction.
 foreach {g dr loc} {tail tail 0 inp preamp_p 2 inn preamp_n 0 inn preamp_n 2 inp preamp_p 0 tail tail 0} {
-    set x [expr {[mos p $x 4 1 tail $g $dr tail $loc] + $gap}]
+    set x [expr {[mos p $x 4 1 tail $g $dr avdd $loc] + $gap}]
 }
 set xP2 [expr {$x - $gap}]
 nwell_tap $xP1 $xP2
-# tail: its N-tap Metal1 reaches left over the well's edge, and a Metal3 strap takes it to its track
-rect m1 [expr {$xP1-0.6}] $yNT $xP1 [expr {$yNT+0.5}]
-set xst [expr {$xP1-0.35}]
-stack13 $xst [expr {$yNT+0.25}]
-rect m3 [expr {$xst-0.15}] [expr {$track(tail)-0.15}] [expr {$xst+0.15}] [expr {$yNT+0.45}]
-sq via2 $xst $track(tail) 0.1
-reach tail $xst
 set axis [expr {($xP1 + $xP2)/2.0}]
 
 set x [expr {$xP2 + 2.0}]
@@ -224,8 +219,9 @@ foreach d {
 set xR2 [expr {$x - $gap}]
 nwell_tap $xR1 $xR2
 
-# avdd rail over both avdd wells, joined to their N-tap Metal1
+# avdd rail over the three wells, joined to their N-tap Metal1
 rect m1 $x0 $yNT $xL2 $yRail
+rect m1 $xP1 $yNT $xP2 $yRail
 rect m1 $xR1 $yNT $xR2 $yRail
 rect m1 $x0 $yRail $xR2 [expr {$yRail+0.6}]
 

@@ -35,14 +35,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -750 -200 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=s
 C {lab_pin.sym} -730 -230 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -770 -200 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} -730 -170 0 1 {name=l15 lab=preamp_p}
-C {lab_pin.sym} -730 -200 0 1 {name=l16 lab=tail}
-T {bulk on common source: headroom at 3.0 V} -680 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} -730 -200 0 1 {name=l16 lab=avdd}
+T {bulk on avdd: body effect lifts tail 0.2-0.45 V, so M4 stays saturated down to vint = 0.35 V and the latch and short do not drag tail (kickback); tail current flat to 1.8 V at ss_cold, 3.0 V} -680 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -750 -50 0 0 {name=M5 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -730 -80 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} -770 -50 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} -730 -20 0 1 {name=l19 lab=preamp_n}
-C {lab_pin.sym} -730 -50 0 1 {name=l20 lab=tail}
-T {W=8u: overlap kickback to inn below 0.5 mV} -680 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} -730 -50 0 1 {name=l20 lab=avdd}
+T {W=8u: overlap kickback on vcm 0.47-0.58 mV in run-down; bulk on avdd as M4} -680 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -750 150 0 0 {name=M31 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -730 120 0 1 {name=l21 lab=preamp_p}
 C {lab_pin.sym} -770 150 0 0 {name=l22 lab=preamp_p}
