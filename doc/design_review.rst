@@ -125,11 +125,14 @@ doc/design-notes.md.
      - .ci/run on a clean clone with an empty HOME
    * - V8
      - minor
-     - none in the circuit yet: the figure is measured first
+     - the comparator's input pair has its bulk on avdd, so that it stays saturated when vint lies
+       far below vcm and neither the latch nor the preamplifier's short drags its tail (the kick
+       that reached vcm through the pair and through vint and the OTA, doc/design-notes.md)
      - convert bench prints vcm_kickback_mv, the largest step of vcm at a decision edge in the 90%
-       run-downs: 0.71 / 0.49 / 1.58 mV at tt / ss_cold / ff_hot in the CI run of 55032cf (0.63 /
-       0.28 / 0.89 mV in release 0.3); open: the rise at ff_hot, above the comparator's 1 mV budget,
-       came with release 0.4's comparator and bias and is not analysed (signoff/pending, vcm_kickback)
+       run-downs, judged by the row cmp_kickback (at most 1 mV): 0.71 / 0.49 / 1.58 mV at tt /
+       ss_cold / ff_hot in the CI run of 55032cf (0.63 / 0.28 / 0.89 mV in release 0.3), 0.51 /
+       0.47 / 0.58 mV with the bulk on avdd (signoff sim convert at each corner, OTA and comparator
+       extracted)
    * - W1
      - serious
      - cmp_en decoded two clocks ahead (see V1)

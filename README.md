@@ -91,15 +91,18 @@ operating-point outputs. The fractional code cuts both run-downs at a common lev
 the charge on Cint (doc/design-notes.md).
 
 **Open items.** Every row of the specification is met. signoff/pending, which CI prints, holds
-three figures of the plan that are not: the highest zero-input code of the long zero run (2 where
-the plan expects at most 1), the 6 CPU minutes a channel deck on its first try, and the comparator's
-1 mV budget of kickback on vcm at ff_hot.
+two figures of the plan that are not: the highest zero-input code of the long zero run (2 where
+the plan expects at most 1), and the 6 CPU minutes a channel deck on its first try.
 
-The convert bench prints the largest step of vcm at a decision edge during the 90% run-downs
-(design review V8; no row judges it, and it stands in signoff/pending): 0.71 / 0.49 / 1.58 mV at tt / ss_cold / ff_hot, against 0.63 / 0.28 /
-0.89 mV in release 0.3 and the comparator's 1 mV budget. The comparator's own bench reads 0.66 /
-0.81 / 0.45 mV on a vcm without the OTA's and the dump buffer's input gates. The rise at ff_hot came
-with this release's comparator and bias and is not analysed yet.
+**Kickback on vcm.** The convert bench prints the largest step of vcm within 50 ns of a decision
+edge during the 90% run-downs (design review V8, W5). In the CI run of 55032cf it read 0.71 / 0.49 /
+1.58 mV at tt / ss_cold / ff_hot, against the comparator's 1 mV budget: far below vcm, the
+preamplifier's input pair left saturation, so the latch and the preamplifier's short dragged its
+tail, which reached vcm through the pair and, through vint, Cint and sum, through the OTA's input
+pair. The pair's bulk is now on avdd (doc/design-notes.md), and `signoff sim
+signoff/felsic_ion.toml convert` of that comparator reads 0.51 / 0.47 / 0.58 mV (OTA and comparator
+extracted); the row cmp_kickback limits it to 1 mV. The tables above are still those of 55032cf,
+before that change.
 
 **Runs that stop, and the ladder.** ngspice 45 ends some whole-channel runs with 'Timestep too
 small' after a NaN enters Newton's solution at a clock edge (runs/zero_stops_attempt1.txt to

@@ -424,8 +424,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - The convert bench's largest step of vcm at a decision edge in the 90% run-downs rose at ff_hot from
   0.89 mV (release 0.3) to 1.58 mV, above the comparator's 1 mV budget, with 0.71 and 0.49 mV at tt
   and ss_cold. The comparator's own bench, whose vcm has no OTA or dump-buffer input gates, reads
-  0.45 mV there. No row judges the figure and its cause (the comparator's new switches or the
-  bias's weak-inversion multiplier, which drives vcm) is not analysed yet.
+  0.45 mV there. Its cause and fix are in the last section, "kickback on vcm in the run-downs".
 - `make zero-long` (runs/zero_long.txt; thirty zero-input conversions at each corner on the zero
   bench's sample with the largest pedestal there, 0.38 to 0.42 LSB; OTA and comparator extracted)
   read a highest zero-input code of 2 at every corner, with mean codes of 0.37 to 0.43, as the
@@ -547,3 +546,64 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   11.2 ns (10.4), and the model minus the transistors read +0.05, +0.09 and +0.15 LSB at 10%, 50%
   and 90% (+0.04, +0.08, +0.08), 631 CPU seconds. The noise bench (tt, ss_cold, ff_hot) puts the
   comparator's sampled noise at 125, 123 and 129 uV rms.
+
+## Release 0.4: kickback on vcm in the run-downs
+
+- The convert bench's vcm_kickback_mv (the largest step of vcm within 50 ns of a decision edge in
+  the 90% run-downs) read 1.58 mV at ff_hot in the clean-clone CI run of 55032cf, 0.71 and 0.49 mV
+  at tt and ss_cold, against the comparator's 1 mV budget (0.89 mV at ff_hot in release 0.3).
+  `signoff sim signoff/felsic_ion.toml convert --corner ff_hot` at 4a9c835 (OTA and comparator
+  extracted) read 1.580 mV: -1.09 to -1.57 mV at +15 ns in the decisions with vint more than 0.78 V
+  below vcm, +0.71 to +0.92 mV at +10 ns from 0.70 to 0.49 V below, 0.59 mV or less nearer the trip
+  point, 0.31 mV at it.
+- Cause: the preamplifier's input pair leaves saturation when vint lies far below vcm. M4 then
+  carries the whole tail current into its 0.3u/5u diode load, which lifts preamp_p to 1.51 V at
+  ff_hot (1.39 V at tt, 1.28 V at ss_cold), up to tail itself: M4's source-drain voltage read 19, 23
+  and 65 mV at vint = 0.5 V at ff_hot, tt and ss_cold (DC sweeps of the comparator schematic fed by
+  the bias block, clock high, not kept), so tail follows preamp_p. At a decision the latch's rising
+  latch_tail lifts preamp_p and tail by 0.12 V, and the short (M39, M40) then drops them to the
+  shorted level: tail went from 1.53 V before the edge to 1.65 V at +10 ns and 1.27 V at +15 ns
+  (scratch copy below).
+- Path, on a scratch copy of the 90% deck (not kept: priming at 90%, cut after 19 run-down clocks,
+  vcm split into its loads by 0 V sources, ff_hot, OTA and comparator extracted), at the step of
+  -1.54 mV at +15 ns: 6.0 fC left vcm through the OTA's input gate and 0.9 fC through the
+  comparator's inn, while the dump buffer's input gate gave 0.9 fC back; the bias's own gates on vcm
+  (cascodes, keepers, supply sense) and its source moved less than 0.2 fC each. tail's swing reaches
+  vint through M4's gate (-18 mV), sum through Cint (-16 mV), and vcm through the OTA's 80u/4u pair,
+  whose tail follows sum and whose vcm device couples its whole gate to that tail. The OTA pulls sum
+  back within about 30 ns; the comparator's inn then holds 2.9 fC until the next rising edge. With
+  M39 and M40 held off on the same copy, the step was +0.96 mV at +10 ns: the latch's kick through
+  the same triode tail, which gave release 0.3 its 0.89 mV, so the bias of this release adds no more
+  than the difference.
+- Why the channel's step is 3 to 6 times the block's: the comparator's own bench decides within 1 mV
+  of vcm, where both input devices are saturated and tail sits a Vsg above vcm, and it drives inp
+  through 100 ohm, so neither the triode tail nor the path through vint and the OTA exists there.
+  Its printed vcm_kickback_mv, 0.66, 0.81 and 0.45 mV at tt, ss_cold and ff_hot (`signoff run
+  signoff/comparator.toml` at 4a9c835, extracted), is not a kick either: it is the step at the first
+  sampling edge at 10 us, while vcm still settles from the bias's start, and it falls edge by edge;
+  a steady decision there moves vcm by 0.07 to 0.15 mV.
+- Fix: M4 and M5 have their bulk on avdd, their N-well tied to the avdd rail in
+  layout/comparator.tcl, with tail reaching its track from each source. The body effect raises their
+  Vsg, so the pair stays saturated down to vint = 0.35 V at ff_hot: M4's source-drain voltage at
+  vint = 0.5 V reads 311, 424 and 528 mV at ff_hot, tt and ss_cold (DC, schematic, as above), and on
+  the scratch copy tail stays within 20 mV through the latch's kick and the short. The bulk had been
+  on tail for headroom at 3.0 V: at ss_cold, 3.0 V, with both inputs at 1.5 V, tail now sits at 2.51
+  V against 2.30 V, and the tail current stays within 0.5% of its value up to a common mode of 1.8 V
+  (DC, schematic).
+- After: vcm_kickback_mv reads 0.511, 0.473 and 0.575 mV at tt, ss_cold and ff_hot (`signoff sim
+  signoff/felsic_ion.toml convert --corner CORNER`, OTA and comparator extracted), the same over the
+  whole run-down (+0.47 to +0.57 mV at +29 to +43 ns) and 0.10 to 0.21 mV at the trip point. What is
+  left is M5's gate-drain overlap as the short lifts preamp_n by about 1 V: 2.6 fC through inn on
+  the scratch copy. A row of the project's own, cmp_kickback, now limits the figure to 1 mV at every
+  corner, and the open item leaves signoff/pending.
+- The comparator's rows (`signoff run signoff/comparator.toml`, extracted, DRC clean, LVS matched;
+  at 4a9c835, then with this change): cmp_decision 11.52, 12.74 and 10.75 ns, then 11.43, 12.66 and
+  10.73 ns at tt, ss_cold and ff_hot; cmp_memory 0.000, 0.020 and 0.000 mV, then 0.000, 0.020 and
+  0.020 mV (one step of the ramp); preamplifier gain 14.50, 12.15 and 16.01, then 14.75, 12.25 and
+  16.42; the crossings of benches/crossings.toml give cmp_decision 9.94 to 13.75 ns (13.73 in
+  doc/crossings.md). The noise bench puts the comparator's sampled noise at 121.1, 120.7 and 122.7
+  uV rms (125.3, 123.3 and 128.6 uV at 4a9c835) and the input-referred total at 0.071 LSB rms;
+  ota_loop reads margins of 90.4, 91.9 and 87.4 degrees and vcm from 1.5 V as before (`signoff sim
+  signoff/felsic_ion.toml ota_loop noise`). In the convert runs above, the fractional codes minus 64
+  Iin/Iref moved by +0.02 to +0.06 LSB at ff_hot (+0.40 and +0.41, +0.32 and +0.33 at 10% and 90%),
+  and the 10% deck at tt stopped once at 22.2 us and finished at 10 ns (ladder).
