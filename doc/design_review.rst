@@ -29,8 +29,10 @@ doc/design-notes.md.
      - tests/test_conversion.py (trip 3 mV below vcm, known answer)
    * - R3
      - serious
-     - designed pedestal: 1.95 fF cap_cmim precharged to avdd and shared onto sum in run-up; reset
-       switch closed while idle; valid only after a run-down ended by a trip
+     - designed pedestal: CP x vref (3.75 fF cap_cmim, top plate from dump to sum, bottom plate
+       from avss to vref in each run-up); the dump buffer follows sum, so the sensor's share is the
+       buffer's offset alone; reset switch closed while idle; valid only after a run-down ended by a
+       trip
      - zero bench, row zero_pedestal (10 mismatch samples a corner); `make zero-long`
        (runs/zero_long.txt): thirty zero-input conversions at each corner on the zero bench's
        sample with the largest pedestal there (see X3)

@@ -607,3 +607,47 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   signoff/felsic_ion.toml ota_loop noise`). In the convert runs above, the fractional codes minus 64
   Iin/Iref moved by +0.02 to +0.06 LSB at ff_hot (+0.40 and +0.41, +0.32 and +0.33 at 10% and 90%),
   and the 10% deck at tt stopped once at 22.2 us and finished at 10 ns (ladder).
+
+## Release 0.4: a zero input reads 0 or 1 (dump buffer on sum, pedestal from vref, run-up offset)
+
+- The pedestal's spread over mismatch samples is the sensor's share: in the zero runs of the
+  clean-clone CI run of 55032cf (30 runs, OTA and comparator extracted) the pedestal followed
+  dump - sum as printed by the zero bench with a correlation of 0.96 to 0.99 and 0.070 to 0.076 LSB
+  a mV at each corner (0.9 pF), with 0.006 to 0.012 LSB left over; dump - sum had a sigma of 0.64 mV,
+  from the OTA's offset (sum - vcm, sigma 0.45 mV) and the dump buffer's (dump - vcm, 0.5 mV)
+  together. The designed packet, 2.5 fF x (avdd - vcm), sat on top of it: 0.21 to 0.47 LSB over the
+  60 runs of runs/seeds_zero.txt.
+- The dump buffer now follows sum, not vcm (spice/felsic_ion_core.spice), so dump - sum is the
+  buffer's own offset; its pair is 60u/12u (was 60u/8u) and its loads 3u/14u (3u/10u). Loads of
+  3u/20u cost 14 degrees at ff_hot (64.4 against 78.8); at 14u dump_loop reads 76.7 / 85.5 / 68.6
+  degrees at tt / ss_cold / ff_hot (`signoff sim signoff/felsic_ion.toml dump_loop`, schematic).
+  The buffer's input gate now loads sum: ota_loop reads 85.6 / 87.3 / 81.7 degrees and a unity-gain
+  frequency of 1.1 to 1.95 MHz (`signoff sim ... ota_loop --samples 0`, schematic), and the
+  integrator answers a little later (below).
+- The pedestal is now CP x vref: CP's top plate sits on dump and its bottom plate on avss during
+  pre; in the run-up the top plate goes to sum and then, on up_late, the bottom plate to vref
+  (xschem/steering.sch). vref is the reference's own input, so the packet no longer follows avdd, and
+  MPB_R opens after the top plate has left sum. CP is 1.58 um square (3.75 fF, 0.15 LSB); with the
+  switches' charge the pedestal reads 0.21 LSB at tt. A first CP of 2.04 um gave 0.31 LSB (zero at
+  tt, 10 samples, run build/signoff/ped1_zero_tt, dump buffer then 60u/12u and 3u/20u).
+- With those two changes the zero bench (10 samples a corner, OTA and comparator extracted, run
+  ped2_zero) read pedestals of 0.135 to 0.280 LSB (sigma 0.035 to 0.038) and dump - sum with a sigma
+  of 0.36 to 0.38 mV; zero_code 0 everywhere. `make zero-long` on that circuit (the second attempt,
+  runs/zero_long_attempt2.txt) still read a highest zero-input code of 2 at every corner, with mean
+  codes of 0.23 to 0.27 and held spans of 1.83 to 1.86 LSB.
+- The cause was not the comparator's lag on the ramp, as the first attempt's note said, but the
+  integrator's: the OTA answers the reference's charge only after about 140 ns, so at the first
+  run-down decision, 125 ns after dn rises, vint has not moved (-0.05 mV in the CI run's zero bench at
+  tt, -0.36 mV on the circuit above, and 1.75 to 2.2 mV still to come after dn falls). Every run-down
+  that a zero input starts therefore takes two clocks: the codes of the second attempt's tt run were
+  0 or 2, with a single 1.
+- Fix: a run-up offset capacitor CH (5.7 fF, 1.95 um square) from up_later to sum lends sum about
+  1.5 LSB for the run-up and takes it back as the run-down starts, so it leaves no net charge, while
+  the run-up's last decision sees vint 1.5 LSB lower than the first run-down decision does. up_later
+  comes from two more slow inverters after up_late: a first CH driven by up itself stepped while the
+  sensor's make-before-break pair touched dump and sum at once, part of its charge came from dump, and
+  the pedestal read 0.60 LSB (zero at tt, nominal, run ped3_zero_tt). With up_later, zero at tt reads
+  a pedestal of 0.207 LSB and vint has risen 3.5 to 4.3 mV (0.9 to 1.1 LSB) at the first run-down
+  decision (run ped4_zero_tt). zero_long at tt on the nominal circuit (run ped4_zl_tt; it stopped once
+  at 305.45 us and finished at 10 ns) read a highest zero-input code of 1, a mean of 0.23 and a held
+  span of 0.88 LSB.
