@@ -183,9 +183,11 @@ doc/design-notes.md.
      - row cmp_memory of signoff/comparator.toml: 0.000 / 0.020 / 0.000 mV at tt / ss_cold /
        ff_hot (extracted); the release 0.3 comparator read the same on that bench, which found no
        decision memory. The controller's bench requires the two pulses before the run-up decision.
-       Not met: `make zero-long` (runs/zero_long.txt) read a highest zero-input code of 2 at every
-       corner, against the plan's 1: the trip point on the run-down's slope lies 0.5 to 0.7 mV above
-       the one on a flat vint, which neither change moves (signoff/pending, zero_long_code_max)
+       `make zero-long` (runs/zero_long.txt, third attempt) reads a highest zero-input code of 1 at
+       every corner on the zero bench's largest-pedestal samples, after the dump buffer moved onto
+       sum, the pedestal became CP x vref and a run-up offset capacitor (CH) made the first run-down
+       decision see vint move; the first two attempts read 2 (runs/zero_long_attempt1.txt,
+       runs/zero_long_attempt2.txt; doc/design-notes.md)
    * - X4
      - minor
      - the datasheet states when the first valid comes after a hold and what over-range gives; cmp's

@@ -651,3 +651,10 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   decision (run ped4_zero_tt). zero_long at tt on the nominal circuit (run ped4_zl_tt; it stopped once
   at 305.45 us and finished at 10 ns) read a highest zero-input code of 1, a mean of 0.23 and a held
   span of 0.88 LSB.
+- `make zero-long` on the final circuit (the third attempt, runs/zero_long.txt; with the comparator's
+  pair on an avdd bulk, section above) picked ff_hot sample 4, ss_cold sample 8 and tt sample 8
+  (pedestals 0.285, 0.280 and 0.281 LSB, the largest of the zero bench's 0.121 to 0.285) and read a
+  highest zero-input code of 1 at every corner, mean codes of 0.23 to 0.33 and held spans of 0.85 to
+  0.92 LSB, against 1.74 to 1.79 in the first attempt (runs/zero_long_attempt1.txt). The zero bench of
+  that run read zero_code 0 or 1: a zero input after a zero input now takes its one run-down clock
+  where it took none or two.
