@@ -26,8 +26,8 @@ Block diagram
     (ISFET drain)                           │  ▲ ▲ ▲ ▲         └─(-) integrator_ota (+)── vcm
                                   dump ◄────┘  │ │ │ │               out ──────────┘
                                     ▲          │ │ │ │ up dn rst pre    vint ──► comparator(+)
-                            dump_buffer        level_up x4              vcm ───► comparator(-)
-                                    ▲              ▲                    clk_hv ─┘      │ cmp
+                            dump_buffer ◄ sum  level_up x4              vcm ───► comparator(-)
+                                                   ▲                    clk_hv ─┘      │ cmp
     bias: beta multiplier ── vcm 1.5 V ────────────┼──── level_up ◄── lgcp ◄── clk   level_down x2
           + start-up, ready ───────────────────────┼───────────────────────▲ cmp_en ──┤
     dvdd_detect ── one pull-down in each level_up  └──── controller ◄──────────────────┘

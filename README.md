@@ -17,8 +17,8 @@ The analog blocks run from a 3.0 to 3.6 V supply on sg13_hv devices, the control
  (ISFET drain)                           │  ▲ ▲ ▲ ▲         └─(-) integrator_ota (+)── vcm │
                                dump ◄────┘  │ │ │ │               out ───────────────────┘
                                  ▲          │ │ │ │ up dn rst pre (3.3 V)       vint ──► comparator(+)
-                         dump_buffer        level_up x4                        vcm ───► comparator(-)
-                                 ▲              ▲                               clk_hv ─┘     │ cmp (3.3 V)
+                         dump_buffer ◄ sum  level_up x4                        vcm ───► comparator(-)
+                                                ▲                               clk_hv ─┘     │ cmp (3.3 V)
  bias: beta multiplier ── vcm 1.5 V ────────────┼──────── level_up ◄── lgcp ◄── clk     level_down x2
        + start-up, bias currents, ready ────────┼──────────────────────────── ▲ cmp_en ───┤ cmp, ready (1.2 V)
  dvdd_detect ── nodvdd: one pull-down ──► each level_up                     │            │
