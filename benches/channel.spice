@@ -1,12 +1,27 @@
 * The channel on the bench: logic inputs from the tester's sources, the core and the sensor on a
-* supply of its own (sens). A deck gives the supplies avdd, dvdd and sens, the parameter trim_code and
-* the node gate, and reads Iref from the core's own reference (IREF below).
+* supply of its own (sens). A deck gives the supplies avdd, dvdd and sens, the parameters trim_code
+* and clk_start and the node gate, and reads Iref from the core's own reference (IREF below).
+
+* SIMULATOR OPTIONS of the whole-channel decks, beside the configuration's method=trap xtrtol=7: KLU,
+* the sparse solver, took a third off the matrix factor and solve time of the convert bench's 90% deck
+* at tt and moved no fractional code by more than 0.001 LSB (doc/design-notes.md, release 0.4, CPU).
+.options klu
 
 * CLOCK AND LOGIC INPUTS
 * 4 MHz with 2 ns edges from the tester through 100 ohm into the clk pin, which the core loads with
 * the clock gate, the controller's root clock buffer and 20 fF of wire. A kit buffer here had its
 * inner node go NaN at clock edges in runs that stopped (doc/design-notes.md).
-vclk clk_src 0 pulse(0 {dvdd} 0.2u 2n 2n 123n 250n)
+* The clock runs from clk_start, which each deck sets: 0.45 us where the power-up itself is judged
+* (with the pulse at 0.2 us below, a clock from 0.2 us), else 11.95 us, before the bias's ready at
+* every corner (about 16 us at ff_hot, the earliest), so that the controller meets ready and starts
+* its 80-clock hold as it does with a clock from 0.2 us. Until ready the controller only holds and
+* the clock gate keeps the comparator's clock low, and each such clock cost about 45 time points for
+* nothing judged. 11.95 us is 0.2 us plus 47 periods, so the edges fall where they fell with the
+* clock from 0.2 us. One pulse at 0.2 us comes first in every deck: the cosimulated controller takes
+* its asynchronous reset (rst_n low from t = 0) at its first clock edge, as a flop's reset level
+* would at once, so rst closes the switch across Cint from there.
+vclk_reset clk_src clk_run pulse(0 {dvdd} 0.2u 2n 2n 123n 1)
+vclk clk_run 0 pulse(0 {dvdd} {clk_start} 2n 2n 123n 250n)
 rclk clk_src clk 100
 * rst_n and run from the tester through 100 ohm like clk: each pin is loaded by the controller's
 * input gate in the core

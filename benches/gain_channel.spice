@@ -8,6 +8,8 @@ felsic-ion gain: priming and one conversion at 10%, then one at 90% of full scal
 vavdd avdd 0 pwl(0 0 2u {vdd})
 vdvdd dvdd 0 pwl(0 0 2u {dvdd})
 vsens sens 0 pwl(0 0 2u {vdd})
+* the tester starts the clock at 11.95 us (channel.spice)
+.param clk_start=11.95u
 
 .include $ROOT/benches/channel.spice
 

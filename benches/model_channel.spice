@@ -8,6 +8,8 @@ felsic-ion model agreement: the channel converts at 10%, 50% and 90% of full sca
 vavdd avdd 0 pwl(0 0 2u {vdd})
 vdvdd dvdd 0 pwl(0 0 2u {dvdd})
 vsens sens 0 pwl(0 0 2u {vdd})
+* the tester starts the clock at 11.95 us (channel.spice)
+.param clk_start=11.95u
 
 .include $ROOT/benches/channel.spice
 

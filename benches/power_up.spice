@@ -13,6 +13,8 @@ vavdd avdd 0 pwl(0 0 50u 0 60u {vdd} {dip_start} {vdd} {dip_start + 1u} 1.5 {dip
 + {dip_start + 7u} {vdd})
 * trim code 16, the middle of the range
 .param trim_code=16
+* the clock runs from 0.2 us, through the late avdd that this deck judges (channel.spice)
+.param clk_start=0.45u
 
 .include $ROOT/benches/channel.spice
 

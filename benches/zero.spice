@@ -9,6 +9,8 @@ vdvdd dvdd 0 pwl(0 0 2u {dvdd})
 vsens sens 0 pwl(0 0 2u {vdd})
 * trim code 16, the middle of the range
 .param trim_code=16
+* the tester starts the clock at 11.95 us (channel.spice)
+.param clk_start=11.95u
 
 .include $ROOT/benches/channel.spice
 
