@@ -14,10 +14,9 @@
 * The clock runs from clk_start, which each deck sets: 0.45 us where the power-up itself is judged
 * (with the pulse at 0.2 us below, a clock from 0.2 us), else 11.95 us, before the bias's ready at
 * every corner (about 16 us at ff_hot, the earliest), so that the controller meets ready and starts
-* its 80-clock hold as it does with a clock from 0.2 us. Until ready the controller only holds and
-* the clock gate keeps the comparator's clock low, and each such clock cost about 45 time points for
-* nothing judged. 11.95 us is 0.2 us plus 47 periods, so the edges fall where they fell with the
-* clock from 0.2 us. One pulse at 0.2 us comes first in every deck: the cosimulated controller takes
+* its 80-clock hold as it does with a clock from 0.2 us. Until ready the controller only holds, so
+* each such clock (about 45 time points at rest) served no judged figure. 11.95 us is 0.2 us plus 47
+* periods, so the edges fall where they fell with the clock from 0.2 us. One pulse at 0.2 us comes first in every deck: the cosimulated controller takes
 * its asynchronous reset (rst_n low from t = 0) at its first clock edge, as a flop's reset level
 * would at once, so rst closes the switch across Cint from there.
 vclk_reset clk_src clk_run pulse(0 {dvdd} 0.2u 2n 2n 123n 1)
