@@ -13,6 +13,7 @@ vsens sens 0 pwl(0 0 2u {vdd})
 .param clk_start=11.95u
 
 .include $ROOT/benches/channel.spice
+.include $ROOT/benches/deck_end.spice
 
 * SENSOR at 20 nA
 * a diode-connected replica sets the gate; the current into iin is measured at the pin
@@ -21,13 +22,15 @@ i10 s10_g 0 20n
 bgate gate_src 0 v=v(s10_g)
 rgate gate_src gate 10k
 
-* ends once the third valid pulse has come at every corner (122.3 us at ss_cold, the latest)
+* ends 0.5 us after the second valid pulse, the judged pair's last (deck_end.spice; 113.0 us at tt,
+* 123.0 us at ss_cold); the .tran end is a cap
 .tran 20n 130u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)
 + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
-+ v(xcore.dump)
++ v(xcore.dump) v(after_valid2)
+stop when v(after_valid2) > 0.5
 run
 let iref_core = @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
 set wr_singlescale

@@ -12,6 +12,7 @@ vsens sens 0 pwl(0 0 2u {vdd})
 .param clk_start=11.95u
 
 .include $ROOT/benches/channel.spice
+.include $ROOT/benches/deck_end.spice
 
 * SENSOR GATES FOR 20 nA AND 180 nA
 * Diode-connected replica sensors carrying the test currents; the current into iin is measured at
@@ -39,14 +40,15 @@ aselect_out [count1] [select_v] select_dac
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(s90_g) - v(s10_g))
 rgate gate_src gate 10k
 
-* ends once the third valid pulse has come at every corner and temperature (about 179 us at ss_cold,
-* -40 C, the latest)
+* ends 0.5 us after the second valid pulse, the conversion at 90% (deck_end.spice; about 172 us at
+* ss_cold, -40 C, the latest); the .tran end is a cap
 .tran 20n 186u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)
 + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
-+ v(xcore.dump) v(select_v)
++ v(xcore.dump) v(select_v) v(after_valid2)
+stop when v(after_valid2) > 0.5
 run
 let iref_core = @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
 set wr_singlescale

@@ -13,6 +13,7 @@ vsens sens 0 pwl(0 0 2u {vdd})
 .param clk_start=11.95u
 
 .include $ROOT/benches/channel.spice
+.include $ROOT/benches/deck_end.spice
 
 * SENSOR at 100 nA, on its own supply so that its current stays out of avdd
 xs50 s50_g s50_g sens isfet
@@ -22,9 +23,13 @@ rgate s50_g gate 10k
 * the clock lead from the tester buffer to the pin
 xw_clk_lead clk 0 cparasitic c=10f
 
-* ends once the third run-up has begun (about 139 us at tt)
+* ends 0.5 us after the first valid pulse, one clock after the third run-up has begun, which closes
+* the measured conversion (deck_end.spice; 140.5 us at tt); the .tran end is a cap. Only what the
+* measures read is saved.
 .tran 20n 145u 0 20n uic
 .control
+save v(xcore.up) i(vavdd) i(vdvdd) i(viin) v(after_valid1)
+stop when v(after_valid1) > 0.5
 run
 meas tran first when v(xcore.up)=0.6 rise=2
 meas tran second when v(xcore.up)=0.6 rise=3

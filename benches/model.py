@@ -37,7 +37,7 @@ def main():
     _, tries = ladder.run_channel(folder / "channel", "channel",
                                   deck(bench_deck("model_channel.spice"), header, cells, f".param trim_code={TRIM_CODE}"))
     print(ladder.report(tries))
-    # the deck's end suits the slowest corner, so a faster one may finish a fourth conversion at 90%
+    # the deck ends 0.5 us after its third valid pulse (benches/deck_end.spice)
     transistors = judged_conversions(read_channel(folder / "channel/channel.txt"), dvdd / 2)[:len(INPUTS)]
     if len(transistors) != len(INPUTS):
         raise BenchError(f"{len(transistors)} valid conversions from the transistors, {len(INPUTS)} expected")

@@ -12,6 +12,7 @@ vsens sens 0 pwl(0 0 2u {vdd})
 .param clk_start=11.95u
 
 .include $ROOT/benches/channel.spice
+.include $ROOT/benches/deck_end.spice
 
 * SENSOR GATES FOR 20, 100 AND 180 nA: replicas that set the neighbourhood; the current into iin
 * is measured at the pin over each run-up
@@ -42,13 +43,15 @@ aselect_out [count1 count3] [select_v select90_v] select_dac
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(s50_g) - v(s10_g)) + v(select90_v)*(v(s90_g) - v(s50_g))
 rgate gate_src gate 10k
 
-* ends once the third valid pulse has come at every corner (about 228 us at ss_cold, the latest)
+* ends 0.5 us after the third valid pulse, the conversion at 90% (deck_end.spice; 197.5 us at ff_hot,
+* 229.5 us at ss_cold); the .tran end is a cap
 .tran 20n 238u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)
 + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
-+ v(xcore.dump)
++ v(xcore.dump) v(after_valid3)
+stop when v(after_valid3) > 0.5
 run
 let iref_core = @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
 set wr_singlescale

@@ -17,6 +17,7 @@ vavdd avdd 0 pwl(0 0 50u 0 60u {vdd} {dip_start} {vdd} {dip_start + 1u} 1.5 {dip
 .param clk_start=0.45u
 
 .include $ROOT/benches/channel.spice
+.include $ROOT/benches/deck_end.spice
 
 * SENSOR at 20 nA
 * a diode-connected replica sets the gate; the current into iin is measured at the pin
@@ -25,12 +26,15 @@ i10 s10_g 0 20n
 bgate gate_src 0 v=v(s10_g)
 rgate gate_src gate 10k
 
+* ends 0.5 us after the second valid pulse, the first after the dip (deck_end.spice; 246.2 us at tt);
+* the .tran end is a cap
 .tran 20n 265u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)
 + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
-+ v(xcore.dump) v(avdd) v(xcore.ready)
++ v(xcore.dump) v(avdd) v(xcore.ready) v(after_valid2)
+stop when v(after_valid2) > 0.5
 run
 let iref_core = @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
 set wr_singlescale

@@ -13,6 +13,7 @@ vsens sens 0 pwl(0 0 2u {vdd})
 .param clk_start=11.95u
 
 .include $ROOT/benches/channel.spice
+.include $ROOT/benches/deck_end.spice
 
 * SENSOR: a diode-connected replica carrying 20 nA for priming, then the gate at the sensor's
 * supply (off)
@@ -39,14 +40,16 @@ aselect_out [select] [select_v] select_dac
 bgate gate_src 0 v=v(s10_g) + v(select_v)*(v(sens) - v(s10_g))
 rgate gate_src gate 10k
 
-* ends once the run-up after the judged conversion has begun at every corner (108.7 us at ss_cold, the
-* latest, nominal): its held level closes the judged conversion's pedestal
+* ends 0.5 us after the second valid pulse, the judged conversion's (deck_end.spice), which is one
+* clock after the next run-up has begun: that run-up's held level closes the judged conversion's
+* pedestal (93.2 to 110.5 us over the three corners' samples); the .tran end is a cap
 .tran 20n 116u 0 20n uic
 .control
 save v(clk) v(xcore.up) v(xcore.dn) v(xcore.vint) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(ovr) i(viin) v(xcore.sum) v(xcore.vcm)
 + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
-+ v(xcore.dump)
++ v(xcore.dump) v(after_valid2)
+stop when v(after_valid2) > 0.5
 run
 let iref_core = @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[ids] + @n.xcore.xref.xmsink_cascode.nsg13_hv_nmos[idb]
 set wr_singlescale
