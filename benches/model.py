@@ -1,7 +1,9 @@
 """Model against transistors at one corner: the model's parameters from block runs at the corner, then
 the channel's fractional codes at 10%, 50% and 90% of full scale from the model and from the
-transistors (benches/model_channel.spice, trim code 16), the model fed the currents that the
-transistors' sensor gave over each run-up.
+transistors (trim code 16), the model fed the currents that the transistors' sensor gave over each
+run-up. The transistors convert in two decks side by side, each with its own priming at 10%:
+benches/model_low.spice at 10% and 50%, benches/model_high.spice at 90%. The model converts the
+three in one run, as before.
 
     python3 benches/model.py      model_error_lsb: model minus transistors, one line for each input
 
@@ -10,6 +12,7 @@ run works in $SIGNOFF_DIR.
 """
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -21,6 +24,16 @@ from felsic_ion.waveform import WaveformError  # noqa: E402
 
 TRIM_CODE = 16
 INPUTS = ("10", "50", "90")
+# deck template, run folder, how many of its judged conversions: 10% and 50%, then 90%
+DECKS = (("model_low", "low", 2), ("model_high", "high", 1))
+
+
+def transistor_run(folder, header, cells, dvdd, name, place, count):
+    """(its ladder report, its judged conversions) of one channel deck, run up the ladder."""
+    _, tries = ladder.run_channel(folder / place, name,
+                                  deck(bench_deck(f"{name}.spice"), header, cells, f".param trim_code={TRIM_CODE}"))
+    # the deck ends 0.5 us after its last judged valid pulse (benches/deck_end.spice)
+    return ladder.report(tries), judged_conversions(read_channel(folder / place / f"{name}.txt"), dvdd / 2)[:count]
 
 
 def main():
@@ -34,11 +47,13 @@ def main():
     print(f"cmp_delay_ns = {parameters['cmp_delay'] * 1e9:.3f}")
     print(f"cint_pf = {parameters['cint'] * 1e12:.4f}")
 
-    _, tries = ladder.run_channel(folder / "channel", "channel",
-                                  deck(bench_deck("model_channel.spice"), header, cells, f".param trim_code={TRIM_CODE}"))
-    print(ladder.report(tries))
-    # the deck ends 0.5 us after its third valid pulse (benches/deck_end.spice)
-    transistors = judged_conversions(read_channel(folder / "channel/channel.txt"), dvdd / 2)[:len(INPUTS)]
+    with ThreadPoolExecutor(max_workers=len(DECKS)) as pool:
+        done = [pool.submit(transistor_run, folder / "channel", header, cells, dvdd, *one) for one in DECKS]
+    transistors = []
+    for one in done:
+        report, records = one.result()
+        print(report)
+        transistors += records
     if len(transistors) != len(INPUTS):
         raise BenchError(f"{len(transistors)} valid conversions from the transistors, {len(INPUTS)} expected")
     if not transistors[0].iin < transistors[1].iin < transistors[2].iin:

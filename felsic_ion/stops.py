@@ -24,7 +24,7 @@ DECKS = {
     "zero_long": ["zero_long"],
     "gain": ["channel"],
     "drift": ["channel"],
-    "model": ["channel"],
+    "model": ["model_low", "model_high"],
 }
 
 
