@@ -227,9 +227,12 @@ doc/design-notes.md.
      - serious
      - the convert bench runs a 10% deck and a 90% deck, each with its own priming; the CPU table
        counts reruns
-     - .ci/run in 44 minutes on 8 cores with its reruns (README's CPU table); not met: the 6
-       CPU minutes a channel deck on its first try, as the 90% deck of the convert bench and the gain,
-       drift and model channel decks take 365 to 588 s (signoff/pending, cpu_first_try_deck)
+     - .ci/run in 44 minutes on 8 cores with its reruns (README's CPU table); the channel decks now
+       end at their last judged valid pulse, the clock starts before ready and the model bench runs
+       two decks, so every channel deck but two takes 108 to 305 CPU s (signoff sim on a shared
+       machine, README); not met: the 6 CPU minutes a channel deck on its first try, as the 90% deck
+       of the convert bench takes 400 to 431 s and the gain run at ff, 27 C 416 s (signoff/pending,
+       cpu_first_try_deck)
    * - Y4
      - minor
      - release 0.5: the pedestal shares in every run-up of either input

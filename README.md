@@ -150,14 +150,34 @@ The other benches' runs take seconds to about two minutes each (run folders' tim
 
 .ci/run took 44 minutes on 8 cores, within the plan's 45, reruns included. signoff starts the runs in
 the order of the rows, and the power-up run, whose rows come last, ran alone for the sign-off's
-last six minutes. The plan also asks for no channel deck above 6 CPU minutes on its first try at
-its slowest corner, and that is not met (signoff/pending, cpu_first_try_deck). The convert
-bench's 90% deck (two conversions at 90% after a priming one at 10%, 456 run-down clocks), the gain
-and drift decks and the model's channel deck do not meet that: about 75 accepted time points a
-run-down clock and 45 a clock at rest, within a few nanoseconds of the clock edges, at about 9 ms
-each, whatever the largest step (doc/design-notes.md). The sign-off's channel decks took 229 CPU
-minutes and the whole sign-off about 280, so a machine of 2 cores would need about 140 minutes for
-it, beyond CI's 120.
+last six minutes. The sign-off's channel decks took 229 CPU minutes and the whole sign-off about
+280, so a machine of 2 cores would need about 140 minutes for it, beyond CI's 120.
+
+The plan also asks for no channel deck above 6 CPU minutes on its first try at its slowest corner.
+Since that run every channel deck ends 0.5 us after its last judged valid pulse, the tester's clock
+starts at 11.95 us (before the bias's ready; the power-up deck keeps its clock from 0.2 us), the
+channel decks solve with KLU, and the model bench converts in two decks side by side, 10% and 50%,
+and 90% (doc/design-notes.md, CPU of the channel decks). First tries of these benches, CPU s, from
+`signoff sim` on this machine with three of our runs side by side among other users' runs, so lower
+than CI's (build/signoff/cpu_new_*, OTA and comparator extracted):
+
+| deck | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| convert, 90% | 399.5 | 430.8 | 401.5 |
+| convert, 10% | 146.8 | 173.8 | 144.8 |
+| gain | 299.5 | 277.1 | 415.5 |
+| drift, -40 C and 85 C | 274.6, 281.6 | 269.8, 265.3 | 304.7, 285.1 |
+| model, 10% and 50% / 90% | 235.2 / 255.9 | 227.1 / 252.3 | 203.6 / 221.5 |
+| zero, 10 samples | 108 to 122 | 119 to 141 | 113 to 122 |
+| idd, power_up | 261.4, 301.5 | | |
+
+These channel decks took 166 CPU minutes (229 in the CI run, at a higher load); the 90% deck at
+ff_hot fell from 65,087 to 51,836 time points. One of the 30 zero runs stopped (ss_cold sample 4 at
+17.95 us) and finished at 10 ns. Two decks stay above 6 minutes (signoff/pending,
+cpu_first_try_deck): the convert bench's 90% deck, whose two judged conversions alone are about
+44,600 time points at ss_cold (497 run-down clocks of about 77 points, about 8.5 ms each in CI),
+and the gain run at ff, 27 C, where the kit's clock gate lets the clock through to the comparator in
+most clocks of the hold and the run-ups (about 75 time points a clock against 48).
 
 ## Use
 

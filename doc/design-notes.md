@@ -547,3 +547,69 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   11.2 ns (10.4), and the model minus the transistors read +0.05, +0.09 and +0.15 LSB at 10%, 50%
   and 90% (+0.04, +0.08, +0.08), 631 CPU seconds. The noise bench (tt, ss_cold, ff_hot) puts the
   comparator's sampled noise at 125, 123 and 129 uV rms.
+
+## Release 0.4: CPU of the channel decks
+
+- The failure: channel decks over the plan's 6 CPU minutes on their first try at their slowest
+  corner (Y3). In the clean-clone CI run of 55032cf (8 runs side by side) the convert bench's 90%
+  deck took 518 to 588 CPU s, the model's channel deck 498 to 528 s, gain and drift 365 to 422 s
+  (the gain run at ff_hot stopped and took 528 s at 10 ns) and power_up 366 s; a zero run 149 to 206
+  s, 30 of them.
+- Cause, from that run's tables: a clock costs about 45 accepted time points at rest and 80 in
+  run-down, almost all within 15 ns of the two edges, where the tester's 2 ns edge ends on a
+  breakpoint (first step 5 to 50 ps, then a doubling of the step each time point back to 20 ns) and
+  the comparator's latch and level shifters switch. A 100 us scratch window of the 90% deck at tt
+  (OTA and comparator extracted) took 4.0 Newton iterations a time point and spent 86% of its CPU in
+  device loads. And the decks simulated clocks that no figure reads: after the last judged valid
+  pulse (the 90% deck a third conversion at 90%, 26 us at tt and 42 us at ff_hot; the 10% deck 17
+  us; gain and drift 15 to 25 us; model 9 to 41 us; zero 7 to 22 us; power_up 19 us; idd 5 us), and
+  64 to 120 clocks at rest between 0.2 us and the bias's ready (16 us at ff_hot, 22 us at tt, 30 us
+  at ss_cold), before the 80-clock hold.
+- Fixes (benches only). Each channel deck stops 0.5 us after its last judged valid pulse
+  (benches/deck_end.spice counts valid's falls in bench logic; the deck ends on `stop when`, its
+  .tran end is a cap). The tester's clock runs from 11.95 us, before ready at every corner, after
+  one pulse at 0.2 us that gives the cosimulated controller its reset as before (rst closes the
+  switch across Cint from 0.2 us; without the pulse it stayed open until the clock started); the
+  power-up deck keeps its clock from 0.2 us. KLU as the channel decks' solver. The model bench
+  converts in two decks side by side, 10% and 50% after a priming at 10%, and 90% after a priming of
+  its own; the 90% fractional code read 207.846 after either predecessor (ff_hot).
+- Results (signoff sim of this release on this machine, 3 runs of ours side by side among other
+  users' runs, so CPU figures run lower than CI's; OTA and comparator extracted, the other blocks
+  schematic; build/signoff/cpu_new_*). First tries, CPU s, tt / ss_cold / ff_hot: convert 90% deck
+  399.5 / 430.8 / 401.5, 10% deck 146.8 / 173.8 / 144.8; model 235.2 and 255.9 / 227.1 and 252.3 /
+  203.6 and 221.5; gain 299.5 / 277.1 / 415.5; drift 274.6 and 281.6 / 269.8 and 265.3 / 304.7 and
+  285.1 (-40 and 85 C); zero 108 to 141 s over the 30 runs; idd 261.4 (tt); power_up 301.5 (tt). The
+  90% deck at ff_hot fell from 65,087 to 51,836 time points (537.6 CPU s for the deck of 4a9c835 on
+  this machine the same day). Against the CI run the figures moved by at most 0.021 LSB in the
+  convert and zero benches, 0.047 LSB in the model bench's transistor codes (its 90% conversion now
+  follows a priming at 10%), 0.009% in gain error and drift and 0.003 uA in idd: code errors of the
+  convert bench +0.1301, +0.0245 / +0.4199, +0.3509 / +0.3908, -0.0745 LSB; gain error -0.332 /
+  +0.021 / +0.359%; drift -1.00 to +1.10%; model minus transistors +0.03 to +0.17 LSB; zero_code 0
+  in all 30 zero runs and pedestals 0.237 to 0.417 LSB; idd 31.395 uA; power-up +0.634 LSB after the
+  late avdd and after the dip. One of the 30 zero runs stopped (ss_cold sample 4 at 17.95 us,
+  finished at 10 ns) against two in the CI run; the other 24 channel decks (convert, gain, drift,
+  model, idd, power_up) finished on their first try, the gain run at ff_hot among them.
+- Not met: the 90% deck at ss_cold (430.8 s) and ff_hot (401.5 s), and the gain run at ff_hot (415.5
+  s). The 90% deck's two judged conversions alone are 44,620 time points at ss_cold (497 run-down
+  clocks at 77 points, code 248 there), 331 s on this machine and about 380 s at CI's 8.5 ms a time
+  point, whatever ends the deck; only fewer points a clock would bring it under. In the gain run at
+  ff, 27 C the clock gate's latch (sg13g2_lgcp_1) flips at most rising clock edges while cmp_en is
+  low (6 of the first 8 in a 14 us scratch deck), so the comparator is clocked through the hold and
+  the run-ups, about 75 points a clock against 48 in the convert deck at ff_hot; the same window
+  with reltol=1e-4, or with 1 ns clock edges, showed no flip. It is the flip of that latch seen in
+  zero tt sample 3 (stops, attempt 6) and is not resolved here; the bench keeps its 2 ns edges.
+- Tried and not kept (scratch decks of the 90% deck at tt unless named): reltol=2e-3 took a third
+  off the Newton iterations and moved the convert bench's four fractional codes by -0.007 to +0.038
+  LSB, but over the 30 zero runs it read zero codes of 2 and 3 (tt sample 5, ss_cold samples 7 and
+  10), a pedestal of 0.512 LSB (ss_cold sample 10, row 0.5) and stopped 4 runs
+  (build/signoff/cpu_zero_r2); the same decks at reltol=1e-3 read 0 and the CI pedestals within 0.01
+  LSB. xtrtol=12 and 14 took 22 and 32% off the iterations (xtrtol=10: 8% fewer time points), but
+  each of 10, 12 and 14 moved the first 90% fractional code by +0.049 to +0.055 LSB against xtrtol=7
+  (+0.053 and +0.054 for 12 and 14 with this release's benches), at or beyond the 0.05 allowed; the
+  10% codes moved by at most 0.018. A clock from a smooth source (B-source, tanh or raised-cosine
+  edges, with breakpoints at the edges' starts from a triangle source or without them) stepped over
+  edges or stopped (10.06 and 13.9 us) and, where it ran, took 44 points a rest clock against 47
+  with 18% more iterations. minbreak=2.5n stopped at 15.7 us with no fewer points. Clock edges of 4
+  ns took 44% more time points and 84% more iterations; of 1 ns and 0.5 ns, 6% and 12% more points
+  and 3% and 1.5% fewer iterations. Saving the reference's operating-point currents costs nothing
+  measurable, and bypass=1 changed no count in a 25 us window.
