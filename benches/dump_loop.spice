@@ -32,7 +32,8 @@ xw_isink isink 0 cparasitic c=20f
 vup up 0 0
 vdn dn 0 0
 vrst rst 0 0
-vpre pre 0 0
+* pre high whenever up is low: the pedestal capacitor's plates on dump and avss, not floating
+bpre pre 0 v=v(avdd) - v(up)
 
 .control
 let avdd_level = @vdd[dc]

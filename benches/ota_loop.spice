@@ -34,10 +34,12 @@ xw_sum sum 0 cparasitic c=30f
 xw_vint vint 0 cparasitic c=40f
 xw_iin iin 0 cparasitic c=20f
 xw_isink isink 0 cparasitic c=20f
-* steering controls at avdd levels, set for each state below (pre is low in every one of them)
+* steering controls at avdd levels, set for each state below; pre is high whenever up is low, so the
+* pedestal capacitor's plates sit on dump and avss as after a precharge (with pre low as well they
+* would float, and an operating point of a mismatch sample failed on them)
 vup up 0 dc 0
 vdn dn 0 dc 0
-vpre pre 0 dc 0
+bpre pre 0 v=v(avdd) - v(up)
 
 * STATE CURRENT AT SUM
 * 180 nA in run-up (90% of full scale), 57.5 nA out of sum in run-down, none when idle or in reset
