@@ -108,7 +108,10 @@ clocks, 80.5 µs. The first conversion after a hold primes the integrator and gi
 Each later conversion ends with one valid pulse, with code[7:0] and ovr held until the next. The
 comparator is clocked only in the last three run-up clocks and in the run-down clocks, and its
 preamplifier's outputs are shorted from each decision to the next clock's rising edge, so that every
-decision starts from the same state.
+decision starts from the same state. A run-up offset capacitor lends sum about 1.5 LSB of charge for
+the run-up and takes it back as the run-down starts: the run-up's last decision sees vint 1.5 LSB
+lower than the first run-down decision does, which comes before the integrator has answered the
+reference, so a zero input reads 0 or 1 (`make zero-long`, runs/zero_long.txt).
 
 The first valid pulse after a hold comes at the end of the conversion that follows the first
 run-down ended by a comparator trip. With a zero input, vint starts at the reset level, and with a
@@ -116,7 +119,8 @@ negative comparator offset that lies above the trip point, so only the pedestal 
 no run-down. Below about 1.6 nA and with the comparator's offset at 3σ (7.5 mV), 4 to 7
 conversions can pass before the priming one. The controller's bench (logic/controller_tb.sv, model
 with a pedestal of 0.38 LSB) gave the first valid after 1 conversion at +7.5 mV of offset and after
-5 at -7.5 mV.
+5 at -7.5 mV. The model holds no run-up offset, which in the circuit starts such a run-down up to
+1.5 LSB sooner, so these counts are the model's and bound the circuit's from above.
 
 Above about 250 nA the run-down times out at 320 clocks and leaves vint below the trip point. The
 first such conversion gives one valid pulse with code 255 and ovr set, and no valid pulse follows
@@ -127,10 +131,10 @@ second conversion.
 Guaranteed figures
 ------------------
 
-Guaranteed figures over process, supply and temperature, from the sign-off run of commit 55032cf
+Guaranteed figures over process, supply and temperature, from the sign-off run of commit 5a40ee5
 (clean-clone CI run). Corners: tt at 3.3 V, 1.2 V and 27 °C; ss_cold at 3.0 V, 1.08 V and -40 °C
 with the passives at their worst case; ff_hot at 3.6 V, 1.32 V and 85 °C with the passives at their
-best case. Every channel run of that sign-off finished, three of them on a rerun with a 10 ns
+best case. Every channel run of that sign-off finished, five of them on a rerun with a 10 ns
 largest step (README).
 
 .. list-table::
@@ -143,23 +147,23 @@ largest step (README).
      - source
    * - code error, mean of two conversions minus 64·Iin/Iref, 10% and 90% of full scale
      - ±1.5 LSB
-     - +0.13, +0.02 / +0.42, +0.35 / +0.39, -0.07
+     - +0.14, +0.04 / +0.42, +0.37 / +0.39, +0.42
      - extracted
    * - gain error after the trim tool's code at 27 °C
      - ±1.5%
-     - -0.33 / +0.02 / +0.37
+     - -0.26 / +0.07 / +0.41
      - extracted
    * - gain drift from the 27 °C trim, at -40 °C and 85 °C
      - ±4%
-     - -0.99, +1.07 / -0.99, +1.09 / -0.99, +1.06
+     - -0.91, +1.12 / -0.94, +1.14 / -0.94, +1.11
      - extracted
    * - zero-input code after a zero-input conversion, 10 mismatch samples a corner
      - ≤ 2 LSB
-     - 0 in all 30 runs
+     - 0 or 1 in the 30 runs
      - extracted
    * - charge of a zero-input conversion (pedestal), 10 mismatch samples a corner
      - 0.1 to 0.5 LSB
-     - 0.25 to 0.42 over the 30 runs
+     - 0.12 to 0.28 over the 30 runs
      - extracted
    * - analog supply current, mean over a conversion at 50%, sensor current excluded
      - ≤ 60 µA
@@ -167,7 +171,7 @@ largest step (README).
      - extracted
    * - integrator loop phase margin
      - ≥ 60°
-     - 90.4 / 91.9 / 87.5
+     - 85.5 / 87.2 / 81.6
      - extracted
    * - reference loop phase margin
      - ≥ 45°
@@ -191,7 +195,7 @@ largest step (README).
      - extracted
    * - model against transistors, fractional codes at 10%, 50% and 90%
      - ±1 LSB
-     - +0.02 to +0.12 / +0.08 to +0.15 / +0.08 to +0.17
+     - -0.15 to -0.11 / +0.18 to +0.23 / -0.03 to +0.00
      - model and extracted
    * - INL after trim (stretch)
      - ±0.5 LSB
@@ -199,15 +203,19 @@ largest step (README).
      - model
    * - input-referred noise, an estimate from .noise (stretch)
      - ≤ 0.3 LSB rms
-     - 0.072 / 0.072 / 0.073
+     - 0.074 / 0.073 / 0.075
      - extracted
    * - comparator decision for 1 mV, with its level_down, biased by the bias block
      - ≤ 80 ns
-     - 11.5 / 12.7 / 10.7
+     - 11.4 / 12.7 / 10.7
      - extracted
    * - comparator trip point after 20 decisions high minus after 20 decisions low
      - ≤ 0.2 mV
-     - 0.000 / 0.020 / 0.000
+     - 0.000 / 0.020 / 0.020
+     - extracted
+   * - kickback on vcm at a decision edge in the 90% run-downs
+     - ≤ 1 mV
+     - 0.56 / 0.50 / 0.62
      - extracted
    * - OTA open-loop DC gain
      - ≥ 80 dB
@@ -231,7 +239,7 @@ largest step (README).
      - routed controller
 
 The INL row reads the model, which holds no nonlinearity beyond the block runs' parameters, so it
-reads zero. The channel in transistors agrees with the model within 0.18 LSB at 10%, 50% and 90% of
+reads zero. The channel in transistors agrees with the model within 0.23 LSB at 10%, 50% and 90% of
 full scale at every corner, which bounds its nonlinearity at those three points only.
 
 Area
@@ -256,10 +264,10 @@ Area
      - 2,130 µm²
      - drawn size in the core netlist
    * - bias, dump buffer, reference, steering, five level_ups, two level_downs, dvdd detector
-     - about 71,000 µm²
+     - about 72,500 µm²
      - estimate: device areas times 3 (felsic_ion/area.py)
    * - whole macro
-     - about 101,000 µm² (0.10 mm²)
+     - about 102,500 µm² (0.10 mm²)
      - sum of the above, with the controller's block
 
 The reference dominates, with its 80 to 100 µm long mirror devices that set the trim's matching.
@@ -268,7 +276,7 @@ Power
 -----
 
 The analog supply draws 31.4 µA at tt, 3.3 V and 27 °C, mean over a conversion at 50% of full scale
-with the sensor current excluded (idd bench, extracted OTA and comparator, sign-off run of 55032cf):
+with the sensor current excluded (idd bench, extracted OTA and comparator, sign-off run of 5a40ee5):
 about 100 µW. The logic supply's current is not measured; the routed controller has 234 cells
 clocked at 4 MHz, and the comparator is clocked only in the clocks whose decision is read.
 
@@ -294,7 +302,7 @@ that code (gain and drift benches).
 Curves
 ------
 
-The curves are generated by benches/plot_datasheet.py from the sign-off run of commit 55032cf, and
+The curves are generated by benches/plot_datasheet.py from the sign-off run of commit 5a40ee5, and
 the layouts by layout/png.py.
 
 .. image:: img/transfer_inl.png

@@ -132,9 +132,8 @@ doc/design-notes.md.
        that reached vcm through the pair and through vint and the OTA, doc/design-notes.md)
      - convert bench prints vcm_kickback_mv, the largest step of vcm at a decision edge in the 90%
        run-downs, judged by the row cmp_kickback (at most 1 mV): 0.71 / 0.49 / 1.58 mV at tt /
-       ss_cold / ff_hot in the CI run of 55032cf (0.63 / 0.28 / 0.89 mV in release 0.3), 0.51 /
-       0.47 / 0.58 mV with the bulk on avdd (signoff sim convert at each corner, OTA and comparator
-       extracted)
+       ss_cold / ff_hot in the CI run of 55032cf (0.63 / 0.28 / 0.89 mV in release 0.3), 0.56 /
+       0.50 / 0.62 mV with the bulk on avdd in the CI run of 5a40ee5 (OTA and comparator extracted)
    * - W1
      - serious
      - cmp_en decoded two clocks ahead (see V1)
@@ -166,7 +165,7 @@ doc/design-notes.md.
      - every whole-channel deck runs up a ladder of largest steps (felsic_ion/ladder.py,
        benches/channel_bench.py): a run that ngspice stops with 'Timestep too small' runs again
        from t = 0 at 10 ns, then 5 ns; only the stop decides, and each run prints DECK_reruns
-     - CI run of 55032cf: every one of the 50 channel decks finished, 47 of them on the first try and 3 at 10 ns after one stop (zero tt samples 3 and 9 at 42.20 and 7.95 us, the gain run at ff_hot at 50.83 us), none at every step; `make seeds`
+     - CI run of 5a40ee5: every one of the 53 channel decks finished, 48 of them on the first try and 5 at 10 ns after one stop (zero ss_cold sample 4 and tt sample 7, the convert bench's 10% deck at tt, idd, the gain run at ff_hot), none at every step; `make seeds`
        (runs/seeds_zero.txt): all 60 runs finished, 3 of them at 10 ns after one stop
    * - X2
      - serious
@@ -234,11 +233,10 @@ doc/design-notes.md.
      - serious
      - the convert bench runs a 10% deck and a 90% deck, each with its own priming; the CPU table
        counts reruns
-     - .ci/run in 44 minutes on 8 cores with its reruns (README's CPU table); the channel decks now
-       end at their last judged valid pulse, the clock starts before ready and the model bench runs
-       two decks, so every channel deck but two takes 108 to 305 CPU s (signoff sim on a shared
-       machine, README); not met: the 6 CPU minutes a channel deck on its first try, as the 90% deck
-       of the convert bench takes 400 to 431 s and the gain run at ff, 27 C 416 s (signoff/pending,
+     - .ci/run of 5a40ee5 in 36 minutes on 8 cores with its reruns (README's CPU table); the channel
+       decks end at their last judged valid pulse, the clock starts before ready, KLU solves and the
+       model bench runs two decks; not met: the 6 CPU minutes a channel deck on its first try, as
+       the convert bench's 90% deck took 425 to 459 s in that run (signoff/pending,
        cpu_first_try_deck)
    * - Y4
      - minor

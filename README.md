@@ -38,27 +38,28 @@ every level_up's output low while dvdd is absent.
 ## Results
 
 Every figure below was read from `signoff run` of each configuration in a clean clone of commit
-55032cf, run by ../shared/ci-clean-clone as CI runs it (.ci/run exited 0 in 2617 s, 44 minutes, on
-8 cores; comparator, felsic_ion and integrator_ota each SIGNOFF PASS). In
+5a40ee5, run by ../shared/ci-clean-clone as CI runs it (.ci/run exited 0 in 2188 s, 36 minutes, on
+8 cores; comparator, felsic_ion and integrator_ota each SIGNOFF PASS). The commits after it change
+only README.md, doc/ and the reason text of signoff/pending. In
 the channel benches the drawn OTA and comparator are simulated from their extraction (Magic,
 capacitance only) and every other block from its schematic (transistor-level netlists of the xschem
 leaves), with method=trap; signoff's tables label such a mixed netlist "schematic". Model figures
 come from the real-number model (model/felsic_ion_model.sv) with parameters from block runs at the
 same corner. Every whole-channel deck runs up the ladder of largest steps (below), and every one of
-the 50 channel decks of that run finished. The datasheet (doc/datasheet.rst) gives the guaranteed
+the 53 channel decks of that run finished. The datasheet (doc/datasheet.rst) gives the guaranteed
 figures from the same run.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| conversion: mean code of two conversions minus 64 Iin/Iref, at 10% and 90% | ±1.5 LSB | +0.13, +0.02 / +0.42, +0.35 / +0.39, -0.07 | tt / ss_cold / ff_hot | convert bench, extracted OTA and comparator |
-| gain error, fractional codes at 10% and 90%, trim code from the trim tool on the corner's model's integer codes at 27 C | ±1.5% | -0.33 (code 15) / +0.02 (code 25) / +0.37 (code 4) | tt / ss_cold / ff_hot | gain bench, extracted OTA and comparator |
-| gain drift from the 27 C trim, -40 C and 85 C | ±4% | -0.99, +1.07 / -0.99, +1.09 / -0.99, +1.06 | tt / ss_cold / ff_hot | drift bench, extracted OTA and comparator |
-| model minus transistors, fractional codes at 10%, 50% and 90% | ±1 LSB | +0.02, +0.07, +0.12 / +0.08, +0.13, +0.15 / +0.08, +0.12, +0.17 | tt / ss_cold / ff_hot | model bench: model, and transistors with the OTA and comparator extracted |
-| zero code, zero input after zero input, 10 mismatch samples a corner | ≤ 2 LSB | 0 in all 30 runs | all three | zero bench, extracted OTA and comparator |
-| net charge of a zero-input conversion (own row, R3, S1) | 0.1 to 0.5 LSB | 0.25 to 0.42 over the 30 runs | all three | zero bench, extracted OTA and comparator |
+| conversion: mean code of two conversions minus 64 Iin/Iref, at 10% and 90% | ±1.5 LSB | +0.14, +0.04 / +0.42, +0.37 / +0.39, +0.42 | tt / ss_cold / ff_hot | convert bench, extracted OTA and comparator |
+| gain error, fractional codes at 10% and 90%, trim code from the trim tool on the corner's model's integer codes at 27 C | ±1.5% | -0.26 (code 15) / +0.07 (code 25) / +0.41 (code 4) | tt / ss_cold / ff_hot | gain bench, extracted OTA and comparator |
+| gain drift from the 27 C trim, -40 C and 85 C | ±4% | -0.91, +1.12 / -0.94, +1.14 / -0.94, +1.11 | tt / ss_cold / ff_hot | drift bench, extracted OTA and comparator |
+| model minus transistors, fractional codes at 10%, 50% and 90% | ±1 LSB | -0.11, -0.15, -0.13 / +0.23, +0.18, +0.22 / +0.00, +0.00, -0.03 | tt / ss_cold / ff_hot | model bench: model, and transistors with the OTA and comparator extracted |
+| zero code, zero input after zero input, 10 mismatch samples a corner | ≤ 2 LSB | 0 or 1 in the 30 runs | all three | zero bench, extracted OTA and comparator |
+| net charge of a zero-input conversion (own row, R3, S1) | 0.1 to 0.5 LSB | 0.12 to 0.28 over the 30 runs | all three | zero bench, extracted OTA and comparator |
 | analog supply current, mean over a conversion at 50% | ≤ 60 uA | 31.4 uA | tt | idd bench, extracted OTA and comparator |
-| integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 90.4 / 91.9 / 87.5 | tt / ss_cold / ff_hot | ota_loop bench, extracted OTA and comparator |
-| vint from vcm, and vcm from 1.5 V, at the loop bench's operating points (own rows, R7, V6) | ≤ 50 mV, ≤ 100 mV | 1.9 to 3.9 mV; 10.8 / 44.0 / 38.0 mV | tt / ss_cold / ff_hot | ota_loop bench, extracted OTA and comparator |
+| integrator loop phase margin, worst of run-up, run-down, idle, reset | ≥ 60° | 85.5 / 87.2 / 81.6 | tt / ss_cold / ff_hot | ota_loop bench, extracted OTA and comparator |
+| vint from vcm, and vcm from 1.5 V, at the loop bench's operating points (own rows, R7, V6) | ≤ 50 mV, ≤ 100 mV | 0.09 to 3.9 mV; 10.8 / 44.0 / 38.0 mV | tt / ss_cold / ff_hot | ota_loop bench, extracted OTA and comparator |
 | vcm from 1.5 V at ss_cold, 30 mismatch samples (own row, X5) | ≤ 100 mV | 30.7 to 64.8 mV | ss_cold | ota_loop bench, extracted OTA and comparator |
 | reference loop phase margin | ≥ 45° | 68.8 / 70.0 / 66.9 | tt / ss_cold / ff_hot | ref_loop bench, schematic |
 | bias settled to 1% after a 10 us ramp | ≤ 20 us | 5.6 / 5.8 / 5.0 | tt / ss_cold / ff_hot | startup bench, schematic |
@@ -68,17 +69,18 @@ figures from the same run.
 | controller through the kit's stock OpenROAD flow: routing violations, setup and hold slack at slow and fast Liberty with 5% derates | 0; ≥ 0 ns; ≥ 0 ns | 0; 43.8 ns (cmp to the dn flop, slow); 0.10 ns (rst_n removal, fast) | slow and fast Liberty | flow bench, routed controller (235 cells) |
 | INL after trim (stretch) | ±0.5 LSB | 0 (the model holds no nonlinearity) | all three | inl bench, model |
 | model's gain error with the trim tool's code from the model's own integer-code records (own row) | ±0.75% | -0.28 / -0.04 / +0.41 | tt / ss_cold / ff_hot | inl bench, model |
-| input-referred noise, an estimate from .noise (stretch) | ≤ 0.3 LSB rms | 0.072 to 0.073 | all three | noise bench, extracted OTA and comparator |
-| dump buffer loop phase margin (own row, R10) | ≥ 60° | 88.1 / 98.0 / 78.8 | tt / ss_cold / ff_hot | dump_loop bench, schematic |
+| input-referred noise, an estimate from .noise (stretch) | ≤ 0.3 LSB rms | 0.073 to 0.075 | all three | noise bench, extracted OTA and comparator |
+| dump buffer loop phase margin (own row, R10) | ≥ 60° | 76.5 / 85.3 / 68.2 | tt / ss_cold / ff_hot | dump_loop bench, schematic |
 | shifted outputs with dvdd absent 50 us after avdd; clock and pre shifted once dvdd is up (own rows, V2, W2) | ≤ 0.3 V; ≥ 2.7 V; ≤ 0.3 V | 0.7 to 2.6 mV; 3.04 V worst; -0.4 mV worst | all three | shifters bench, schematic |
 | trim: code nearest 50 nA in 30 mismatch samples a corner, 27 C (own row, R6) | 1 to 30 | 3 to 27 | all three | trim_range bench, schematic |
 | trim span: code 0 and code 31 against I0; largest step against I0 and against 50 nA (own rows, V5, W3) | -15.5 to -14.5%, 14.5 to 15.5%; ≤ 1.0%, ≤ 1.1% | -14.97 to -14.95%, +14.94 to +14.96%; 0.966%, 1.069% (ff_hot) | all three | trim_range bench, schematic |
 | I0 against its ideal: systematic, and every mismatch sample (own rows, W6) | ±0.3%, ±3.0% | +0.02 to +0.16%; -1.24 to +1.59% | all three | trim_range bench, schematic |
 | LU.b and wide-metal spacing on both drawn blocks (own rows) | ≤ 20 um; margin ≥ 0 | 6.2 and 2.8 um; margins 0.98 um and more | drawn geometry | layout_rules bench, layout |
 | OTA open-loop DC gain (own row, signoff/integrator_ota.toml) | ≥ 80 dB | 112.6 / 114.2 / 110.6 | tt / ss_cold / ff_hot | ota_dc_gain bench, extracted |
-| comparator decision for 1 mV with its level_down, vcm and bias from the bias block (own row, signoff/comparator.toml) | ≤ 80 ns | 11.5 / 12.7 / 10.7 | tt / ss_cold / ff_hot | cmp_decision bench, extracted |
-| comparator trip point after 20 decisions high minus after 20 decisions low (own row, X3) | ≤ 0.2 mV | 0.000 / 0.020 / 0.000 | tt / ss_cold / ff_hot | cmp_memory bench, extracted |
-| first valid code after a late avdd, and after an avdd dip (own rows, R4) | ±1.5 LSB | +0.64, +0.63 | tt | power_up bench, extracted OTA and comparator |
+| comparator decision for 1 mV with its level_down, vcm and bias from the bias block (own row, signoff/comparator.toml) | ≤ 80 ns | 11.4 / 12.7 / 10.7 | tt / ss_cold / ff_hot | cmp_decision bench, extracted |
+| comparator trip point after 20 decisions high minus after 20 decisions low (own row, X3) | ≤ 0.2 mV | 0.000 / 0.020 / 0.020 | tt / ss_cold / ff_hot | cmp_memory bench, extracted |
+| largest step of vcm within 50 ns of a decision edge in the 90% run-downs (own row, V8) | ≤ 1 mV | 0.56 / 0.50 / 0.62 | tt / ss_cold / ff_hot | convert bench, extracted OTA and comparator |
+| first valid code after a late avdd, and after an avdd dip (own rows, R4) | ±1.5 LSB | +0.63, +0.63 | tt | power_up bench, extracted OTA and comparator |
 
 Both drawn blocks pass the kit's DRC with zero errors and match in LVS (signoff/integrator_ota.toml,
 signoff/comparator.toml; 8,381 and 2,121 um2). The four planted faults of the channel's
@@ -90,19 +92,27 @@ figure is the core's own: the drain current of the reference's sink cascode, rea
 operating-point outputs. The fractional code cuts both run-downs at a common level of vint - sum,
 the charge on Cint (doc/design-notes.md).
 
-**Open items.** Every row of the specification is met. signoff/pending, which CI prints, holds
-two figures of the plan that are not: the highest zero-input code of the long zero run (2 where
-the plan expects at most 1), and the 6 CPU minutes a channel deck on its first try.
+**Open items.** Every row of the specification is met. signoff/pending, which CI prints, holds one
+figure of the plan that is not: 6 CPU minutes a channel deck on its first try (below).
+
+**Zero input.** A zero-input conversion reads 0 or 1, as the plan has it, since this release. The
+first run-down decision comes 125 ns after dn rises, before the integrator has answered the
+reference (it lags by about 140 ns), so a zero input that started a run-down took two clocks and read
+2. A run-up offset capacitor (CH, 5.7 fF from a delayed up onto sum) lends sum about 1.5 LSB for the
+run-up and takes it back as the run-down starts: no net charge, but the run-up's last decision sees
+vint 1.5 LSB lower than the first run-down decision. The pedestal's spread was the sensor's share of
+dump - sum; the dump buffer now follows sum, and the pedestal is CP x vref (3.75 fF) rather than a
+capacitor charged to avdd. `make zero-long` (runs/zero_long.txt) now reads a highest zero-input code
+of 1 at every corner on the zero bench's largest-pedestal sample (doc/design-notes.md); the two
+earlier attempts are runs/zero_long_attempt1.txt and attempt2.txt.
 
 **Kickback on vcm.** The convert bench prints the largest step of vcm within 50 ns of a decision
 edge during the 90% run-downs (design review V8, W5). In the CI run of 55032cf it read 0.71 / 0.49 /
 1.58 mV at tt / ss_cold / ff_hot, against the comparator's 1 mV budget: far below vcm, the
 preamplifier's input pair left saturation, so the latch and the preamplifier's short dragged its
 tail, which reached vcm through the pair and, through vint, Cint and sum, through the OTA's input
-pair. The pair's bulk is now on avdd (doc/design-notes.md), and `signoff sim
-signoff/felsic_ion.toml convert` of that comparator reads 0.51 / 0.47 / 0.58 mV (OTA and comparator
-extracted); the row cmp_kickback limits it to 1 mV. The tables above are still those of 55032cf,
-before that change.
+pair. The pair's bulk is now on avdd (doc/design-notes.md), and the row cmp_kickback, which limits
+the figure to 1 mV, reads 0.56 / 0.50 / 0.62 mV.
 
 **Runs that stop, and the ladder.** ngspice 45 ends some whole-channel runs with 'Timestep too
 small' after a NaN enters Newton's solution at a clock edge (runs/zero_stops_attempt1.txt to
@@ -111,76 +121,61 @@ with another largest step takes another step history and finishes. Every channel
 runs through felsic_ion/ladder.py: a run that stops is run again from t = 0 with its largest step
 halved, 20, then 10, then 5 ns, at most twice. Only the stop decides a rerun, never a figure, and
 the first run that finishes gives the figures. Each run prints DECK_reruns, and CI prints the tally
-of every channel deck (python3 -m felsic_ion.stops). In that run 47 of the 50 decks finished on
-their first try; zero tt samples 3 and 9 (stops at 42.20 and 7.95 us) and the gain run at ff_hot
-(50.83 us) finished at 10 ns.
+of every channel deck (python3 -m felsic_ion.stops). In that run 48 of the 53 decks finished on
+their first try; zero ss_cold sample 4 and tt sample 7 (stops at 105.95 and 85.70 us), the convert
+bench's 10% deck at tt (14.95 us), idd (27.20 us) and the gain run at ff_hot (13.08 us) finished at
+10 ns.
 
 Outside CI (records in runs/, each written whole by its make target):
 - `make zero-long` (design review R3, X3, runs/zero_long.txt): thirty zero-input conversions and one
-  at 10% at each corner on the zero bench's sample with the largest pedestal there (tt sample 10,
-  ss_cold sample 10, ff_hot sample 8; 0.38 to 0.42 LSB). The highest zero-input code was 2 at every
-  corner, with mean codes of 0.37 / 0.43 / 0.37 and vint's held level ending -0.09 / -1.16 / -0.88 LSB
-  from where it began; the plan's target of 1 is not met (signoff/pending, zero_long_code_max, and
-  doc/design-notes.md for the cause). Each run took about 16 to 18 CPU minutes.
-- `make seeds` (runs/seeds_zero.txt, 20 more mismatch samples a corner, seed 2): every one of the 60 runs finished, 57 on the first try and 3 at 10 ns after one stop each (ss_cold samples 20002 and 20013 at 1.46 and 1.51 us, tt sample 20011 at 16.95 us); zero_code 0 in all 60, pedestals 0.21 to 0.47 LSB.
+  at 10% at each corner on the zero bench's sample with the largest pedestal there (ff_hot sample 4,
+  ss_cold sample 8, tt sample 8; 0.28 to 0.285 LSB). The highest zero-input code was 1 at every
+  corner, with mean codes of 0.23 / 0.33 / 0.33 (ff_hot / ss_cold / tt) and vint's held level within
+  a span of 0.85 to 0.92 LSB; each run took 13 to 16 CPU minutes. The record is of the circuit of
+  6b70d3a, whose channel differs from the CI run's only in its benches (the CPU changes below).
+- `make seeds` (runs/seeds_zero.txt, 20 more mismatch samples a corner, seed 2; on the circuit of release 0.4 before the zero-input changes, not rerun since): every one of the 60 runs finished, 57 on the first try and 3 at 10 ns after one stop each (ss_cold samples 20002 and 20013 at 1.46 and 1.51 us, tt sample 20011 at 16.95 us); zero_code 0 in all 60, pedestals 0.21 to 0.47 LSB.
 - `make startup-dc` (runs/startup_dc.txt): the bias released from its zero-current state with avdd
   steady and gmin at 1e-15 started in 0.96 to 1.18 us; the bias of release 0.3 did not start at ss_cold.
-- `make crossings` (doc/crossings.md): every row met at the crossings of the ranges; vcm 66.1 mV
+- `make crossings` (doc/crossings.md, run on the circuit of 0f6b32d and not rerun since the comparator's
+  bulk, the dump buffer and the steering changed): every row met at the crossings of the ranges; vcm 66.1 mV
   from 1.5 V at the slow-cold crossing with the passives at bcs.
 
 ![model's transfer curve and INL at tt](doc/img/transfer_inl.png)
 ![gain error and drift across corners](doc/img/gain_corners.png)
 
-The plots are generated by benches/plot_datasheet.py from the sign-off run of 55032cf: the model's
+The plots are generated by benches/plot_datasheet.py from the sign-off run of 5a40ee5: the model's
 transfer curve after the trim tool's code, with its INL (numerical residue only), and the channel's
 gain error at 27 C and drift, each trimmed by the trim tool on that corner's model.
 
 **CPU.** Each ngspice run is single-threaded; the CPU seconds below are each deck's own (its
-process's user and system time, from the ladder records), with 8 runs at a time on 8 cores (OTA and
-comparator extracted, method=trap). The convert bench runs its two decks side by side.
+process's user and system time, from the ladder records of the CI run of 5a40ee5), with 8 runs at a
+time on 8 cores (OTA and comparator extracted, method=trap, KLU). The convert and model benches run
+their two decks side by side. Every channel deck ends 0.5 us after its last judged valid pulse, and
+the tester's clock starts at 11.95 us, before the bias's ready, except in the power-up deck
+(doc/design-notes.md, CPU of the channel decks).
 
 | bench | decks | first tries that finished, CPU s | stops, and reruns' CPU s | CPU s in all |
 |---|---|---|---|---|
-| zero | 30 | 149 to 206 | tt sample 3 stopped at 42.20 us, sample 9 at 7.95 us; reruns at 10 ns 168 and 189 | 5334 |
-| convert | 6 | 90% deck 518 to 588; 10% deck 223 to 249 | none | 2355 |
-| idd | 1 | 308 | none | 308 |
-| power_up | 1 | 366 | none | 366 |
-| gain | 3 | 378 to 397 | ff_hot stopped at 50.83 us; rerun at 10 ns 528 | 1489 |
-| drift | 6 | 365 to 422 | none | 2332 |
-| model | 3 | 498 to 528 | none | 1539 |
+| zero | 30 | 109 to 135 | ss_cold sample 4 stopped at 105.95 us, tt sample 7 at 85.70 us; reruns at 10 ns 141 and 130 | 3987 |
+| convert | 6 | 90% deck 425 / 459 / 458 (ff_hot / ss_cold / tt); 10% deck 192 and 202 | 10% deck at tt stopped at 14.95 us; rerun at 10 ns 203 | 1949 |
+| idd | 1 | none | stopped at 27.20 us; rerun at 10 ns 302 | 328 |
+| power_up | 1 | 328 | none | 328 |
+| gain | 3 | 282 and 300 | ff_hot stopped at 13.08 us; rerun at 10 ns 384 | 974 |
+| drift | 6 | 281 to 314 | none | 1774 |
+| model | 6 | 248 to 295 | none | 1627 |
 
-The other benches' runs take seconds to about two minutes each (run folders' times): inl 75 to 103 s, flow 75 s, ota_loop 15 to 28 s (33 runs), noise 10 to 14 s, shifters 5 to 7 s, trim_range 2 to 5 s (93 runs), startup, startup_slow, startup_dc, ref_loop and dump_loop 1 to 4 s. The gain, drift and model benches' block runs and model take about 70 to 100 s a run before their channel deck.
+The other benches' runs take seconds to about two minutes each. .ci/run took 36 minutes on 8
+cores, within the plan's 45, reruns included; the sign-off's channel decks took 183 CPU minutes
+(229 in the CI run of 55032cf, before the decks' new ends, clock start and KLU), so a machine of 2
+cores would still need well over an hour and a half for the sign-off.
 
-.ci/run took 44 minutes on 8 cores, within the plan's 45, reruns included. signoff starts the runs in
-the order of the rows, and the power-up run, whose rows come last, ran alone for the sign-off's
-last six minutes. The sign-off's channel decks took 229 CPU minutes and the whole sign-off about
-280, so a machine of 2 cores would need about 140 minutes for it, beyond CI's 120.
-
-The plan also asks for no channel deck above 6 CPU minutes on its first try at its slowest corner.
-Since that run every channel deck ends 0.5 us after its last judged valid pulse, the tester's clock
-starts at 11.95 us (before the bias's ready; the power-up deck keeps its clock from 0.2 us), the
-channel decks solve with KLU, and the model bench converts in two decks side by side, 10% and 50%,
-and 90% (doc/design-notes.md, CPU of the channel decks). First tries of these benches, CPU s, from
-`signoff sim` on this machine with three of our runs side by side among other users' runs, so lower
-than CI's (build/signoff/cpu_new_*, OTA and comparator extracted):
-
-| deck | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| convert, 90% | 399.5 | 430.8 | 401.5 |
-| convert, 10% | 146.8 | 173.8 | 144.8 |
-| gain | 299.5 | 277.1 | 415.5 |
-| drift, -40 C and 85 C | 274.6, 281.6 | 269.8, 265.3 | 304.7, 285.1 |
-| model, 10% and 50% / 90% | 235.2 / 255.9 | 227.1 / 252.3 | 203.6 / 221.5 |
-| zero, 10 samples | 108 to 122 | 119 to 141 | 113 to 122 |
-| idd, power_up | 261.4, 301.5 | | |
-
-These channel decks took 166 CPU minutes (229 in the CI run, at a higher load); the 90% deck at
-ff_hot fell from 65,087 to 51,836 time points. One of the 30 zero runs stopped (ss_cold sample 4 at
-17.95 us) and finished at 10 ns. Two decks stay above 6 minutes (signoff/pending,
-cpu_first_try_deck): the convert bench's 90% deck, whose two judged conversions alone are about
-44,600 time points at ss_cold (497 run-down clocks of about 77 points, about 8.5 ms each in CI),
-and the gain run at ff, 27 C, where the kit's clock gate lets the clock through to the comparator in
-most clocks of the hold and the run-ups (about 75 time points a clock against 48).
+The plan asks for no channel deck above 6 CPU minutes on its first try at its slowest corner. The
+convert bench's 90% deck (425 to 459 s) does not meet it: its two judged conversions alone are about
+44,600 time points (497 run-down clocks of about 77 points at ss_cold), and no tolerance that keeps
+the fractional codes within 0.05 LSB takes enough off (signoff/pending, cpu_first_try_deck). The
+gain run at ff_hot stopped on its first try at 13.08 us; in that run the kit's clock gate passes the
+clock to the comparator in most clocks of the hold and the run-ups, which a scratch deck showed and
+which is not resolved.
 
 ## Use
 
