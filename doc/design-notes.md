@@ -658,6 +658,12 @@ Each entry is a failure met while designing, with its cause and the fix now in t
   0.92 LSB, against 1.74 to 1.79 in the first attempt (runs/zero_long_attempt1.txt). The zero bench of
   that run read zero_code 0 or 1: a zero input after a zero input now takes its one run-down clock
   where it took none or two.
+- In the clean-clone CI run of 7357c22, ota_loop_bias_mismatch gave no value at ss_cold sample 25: its
+  operating point failed ('timestep too small' in the transient fallback). The loop benches held pre
+  low in every state, so in the idle, run-down and reset states all four pedestal switches were open
+  and both plates of CP floated. ota_loop and dump_loop now drive pre as avdd - up, high whenever up
+  is low, as after a precharge; `signoff sim signoff/felsic_ion.toml ota_loop --corner ss_cold`
+  then gave all 30 samples (30.7 to 64.8 mV, as before) and the clean-clone CI run of 5a40ee5 passed.
 
 ## Release 0.4: CPU of the channel decks
 
